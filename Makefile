@@ -1,0 +1,50 @@
+# pavpierce build and checks
+
+CELLS := pierce_core cap_bank bias_dac lo_buffer
+BENCHES := osc dac core_op core_noise bank bias buffer
+CORNER ?= tt
+CONFIG := signoff/pavpierce.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON := build/venv/bin/python
+# the system Python, since a user-level Python may need a home folder
+BASE_PYTHON ?= /usr/bin/python3
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists venv test pytest signoff clean osc-half-step $(BENCHES)
+# xschem runs that start together can cut a netlist short
+.NOTPARALLEL:
+
+all: netlists
+
+# netlist each leaf from its schematic
+netlists: $(CELLS:%=build/spice/%.spice)
+
+build/spice/%.spice: xschem/%.sch scripts/netlist.sh
+	scripts/netlist.sh $* $@
+
+# build the Python environment of the benches and tests
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	$(BASE_PYTHON) -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# run one bench at one corner, as make osc CORNER=ss_hot
+$(BENCHES): netlists venv
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# rerun the oscillator at half the step, to check its integration error
+osc-half-step: netlists venv
+	OSC_STEP_PS=2 signoff sim $(CONFIG) osc --corner tt --samples 0
+
+pytest: netlists venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: netlists venv
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

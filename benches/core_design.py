@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+# Bessel bias of the core from its operating point
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import cpu_time
+import pierce
+import spice_run
+
+TARGET_AMPLITUDE = 0.150
+
+
+def design(values):
+    """Bessel figures at the target amplitude, from core_op's Gmcrit, n_eff, UT and drain current."""
+    gm_critical = spice_run.need(values, "gmcrit_ms", "core_op") * 1e-3
+    slope = spice_run.need(values, "n_eff", "core_op")
+    thermal = spice_run.need(values, "ut_mv", "core_op") * 1e-3
+    current = spice_run.need(values, "id_ua", "core_op") * 1e-6
+    x = TARGET_AMPLITUDE / (slope * thermal)
+    critical = pierce.icrit(gm_critical, slope, thermal)
+    wanted = critical * pierce.chi(x)
+    return {
+        "x_target": x,
+        "chi_target": pierce.chi(x),
+        "icrit_ua": critical * 1e6,
+        "ib_target_ua": wanted * 1e6,
+        "ib_offset_pct": 100 * (current - wanted) / wanted,
+        "amp_bessel_mv": pierce.amplitude_for_bias(current, gm_critical, slope, thermal) * 1e3,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set (run this as a bench's post script)")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    found = design(spice_run.read_values(text)) | {"cpu_s": cpu_time.analysis_seconds(text)}
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, spice_run.SimulationError) as error:
+        print(f"core_design: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,145 @@
+* Pierce core operating point and critical transconductance
+.include spice/pavpierce.spice
+.include benches/parts.spice
+
+* supplies
+vsupply vdd 0 {vdd}
+vbench bench_vdd 0 {vdd}
+
+* oscillator, coil, reference and load
+xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce
+xcoil tank_g tank_d coil
+xsink iref bench_vdd 0 iref_sink
+cload lo 0 100f
+
+* pins, running at the nominal code 8
+rbias_en vdd bias_en 1k
+rosc_en vdd osc_en 1k
+rdac3 vdd dac3 1k
+rdac2 dac2 0 1k
+rdac1 dac1 0 1k
+rdac0 dac0 0 1k
+vbank2 bank2_drive 0 dc 0
+vbank1 bank1_drive 0 dc 0
+vbank0 bank0_drive 0 dc 0
+rbank2 bank2_drive bank2 1k
+rbank1 bank1_drive bank1 1k
+rbank0 bank0_drive bank0 1k
+
+* test currents for the tank's two-port
+itest_g 0 tank_g dc 0 ac 1
+itest_d 0 tank_d dc 0 ac 0
+
+* die temperature as a node
+btemp temp_c 0 v=temper
+rtemp temp_c 0 1meg
+
+.control
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+set best_error = 1e30
+
+* Find each code's small-signal oscillation: Y of the tank with M1's gm taken out, and the real gm that makes det(Y) = 0.
+foreach code 0 1 2 3 4 5 6 7
+  let level2 = floor($code / 4) * $supply_volts
+  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * $supply_volts
+  let level0 = ($code - 2 * floor($code / 2)) * $supply_volts
+  alter vbank2 dc = $&level2
+  alter vbank1 dc = $&level1
+  alter vbank0 dc = $&level0
+  op
+  let drain_current = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+  let gm_dc = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm]
+  let gds = @n.xdut.xcore.xm1.nsg13_lv_nmos[gds]
+  let unity = @n.xdut.xcore.xm1.nsg13_lv_nmos[fug]
+  let gate = v(tank_g)
+  let celsius = v(temp_c)
+  let squares = @n.xdut.xcore.xm1.nsg13_lv_nmos[w] / @n.xdut.xcore.xm1.nsg13_lv_nmos[l]
+  set op_values = ( "$&drain_current" "$&gm_dc" "$&gds" "$&unity" "$&gate" "$&celsius" "$&squares" )
+
+  alter itest_g acmag = 1
+  alter itest_d acmag = 0
+  ac lin 481 1.8g 3.0g
+  set gate_plot = $curplot
+  alter itest_g acmag = 0
+  alter itest_d acmag = 1
+  ac lin 481 1.8g 3.0g
+  let z11 = {$gate_plot}.v(tank_g)
+  let z21 = {$gate_plot}.v(tank_d)
+  let z12 = v(tank_g)
+  let z22 = v(tank_d)
+  let zdet = z11 * z22 - z12 * z21
+  let y11 = z22 / zdet
+  let y12 = -z12 / zdet
+  let y21 = -z21 / zdet
+  let y22 = z11 / zdet
+  let needed = (y11 * y22 - y12 * y12) / y12
+  let needed_im = imag(needed)
+  let needed_re = real(needed)
+  let gm_ac = real(y21 - y12)
+  meas ac f_crit when needed_im=0 cross=1
+  meas ac gm_crit find needed_re at=f_crit
+  meas ac gm_signal find gm_ac at=f_crit
+
+  * Take the bench's coil out of Y to leave the tank's capacitances and losses at each node.
+  let omega = 2 * pi * frequency
+  let coil = 1 / (4.4214 + j(omega * 2.932e-9))
+  let shunt_g = y11 - coil + y12 + coil
+  let shunt_d = y22 - coil + y12 + coil
+  let across = -(y12 + coil)
+  let c1_vector = imag(shunt_g) / omega
+  let c2_vector = imag(shunt_d) / omega
+  let c3_vector = imag(across) / omega
+  let g1_vector = real(shunt_g)
+  let g2_vector = real(shunt_d)
+  let g3_vector = real(across)
+  meas ac c1_value find c1_vector at=f_crit
+  meas ac c2_value find c2_vector at=f_crit
+  meas ac c3_value find c3_vector at=f_crit
+  meas ac g1_value find g1_vector at=f_crit
+  meas ac g2_value find g2_vector at=f_crit
+  meas ac g3_value find g3_vector at=f_crit
+
+  let f_mhz = f_crit / 1e6
+  let g_ms = gm_crit * 1e3
+  echo "f_crit_mhz_code$code = $&f_mhz"
+  echo "gmcrit_ms_code$code = $&g_ms"
+  let error = abs(f_crit - 2.4e9)
+  if error < $best_error
+    set best_error = "$&error"
+    set best = ( $code "$&f_crit" "$&gm_crit" "$&gm_signal" $op_values )
+    set best_tank = ( "$&c1_value" "$&c2_value" "$&c3_value" "$&g1_value" "$&g2_value" "$&g3_value" )
+  end
+end
+
+* Report the code nearest 2.40 GHz.
+let bank_code = $best[1]
+let f_crit_mhz = $best[2] / 1e6
+let gmcrit_ms = $best[3] * 1e3
+let gm_ms = $best[4] * 1e3
+let gm_over_gmcrit = $best[4] / $best[3]
+let id_ua = $best[5] * 1e6
+let gm_dc_ms = $best[6] * 1e3
+let gm_id = $best[6] / $best[5]
+let ut_mv = 1e3 * 1.380649e-23 * ($best[10] + 273.15) / 1.602176634e-19
+let n_eff = $best[5] / ($best[6] * ut_mv / 1e3)
+let gds_us = $best[7] * 1e6
+let ft_ghz = $best[8] / 1e9
+let vgs_mv = $best[9] * 1e3
+
+* Take the inversion coefficient with the sEKV specific current of sg13_lv at 27 C, 708 nA per square.
+let inversion = $best[5] / (708e-9 * $best[11])
+let c1_ff = $best_tank[1] * 1e15
+let c2_ff = $best_tank[2] * 1e15
+let c3_ff = $best_tank[3] * 1e15
+let g1_us = $best_tank[4] * 1e6
+let g2_us = $best_tank[5] * 1e6
+let g3_us = $best_tank[6] * 1e6
+let c_imbalance_pct = 100 * abs(c1_ff - c2_ff) / c2_ff
+let c_offset_pct = 100 * (c1_ff - c2_ff) / c2_ff
+print c1_ff c2_ff c3_ff g1_us g2_us g3_us c_imbalance_pct c_offset_pct
+print bank_code f_crit_mhz gmcrit_ms gm_ms gm_over_gmcrit id_ua gm_dc_ms gm_id ut_mv n_eff gds_us ft_ghz vgs_mv inversion
+rusage everything
+.endc
+.end

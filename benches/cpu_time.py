@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+# Analysis time of a plain deck
+
+import os
+import re
+import sys
+from pathlib import Path
+
+TOTAL = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+
+
+def analysis_seconds(text):
+    """The last total that ngspice's 'rusage everything' printed, which counts every analysis of the run."""
+    found = TOTAL.findall(text)
+    if not found:
+        raise ValueError("the log holds no 'Total analysis time' line; the deck must end with 'rusage everything'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise ValueError(f"the analysis time '{found[-1]}' is not a number") from None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set (run this as a bench's post script)")
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log} is missing")
+    print(f"cpu_s = {analysis_seconds(log.read_text(errors='replace')):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        print(f"cpu_time: failed: {error}", file=sys.stderr)
+        sys.exit(1)

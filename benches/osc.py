@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+# Oscillator bench
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import spice_run
+import waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 2.40e9
+NOMINAL_DAC = 8
+CODES = range(8)
+
+# Frequencies are read from trapezoidal integration at 4 ps at most, which reads 2.4 GHz about 0.03 % low.
+# OSC_STEP_PS may shorten the step for a convergence check outside CI; the point budget scales with it.
+STEP = 4e-12
+POINT_LIMIT = 150_000
+EDGE = 100e-12
+DRIVE_OHMS = 1e3
+LOAD_FARADS = 100e-15
+
+# sweep timeline
+ENABLE_AT = 2e-9
+SWEEP_START = 100e-9
+CODE_TIME = 20e-9
+MEASURE_TIME = 10e-9
+
+# restart timeline
+FINAL = (160e-9, 190e-9)
+LOW_RAMP = (190e-9, 192e-9)
+LOW_MEASURE = (210e-9, 225e-9)
+HIGH_RAMP = (225e-9, 229e-9)
+HIGH_MEASURE = (245e-9, 260e-9)
+
+BIAS_TOLERANCE = 1e-4
+PROBES = ["v(tank_g)", "v(tank_d)", "v(osc_en)", "v(lo)", "i(vsupply)"]
+
+
+def environment():
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VDD_LO", "VDD_HI")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise spice_run.SimulationError(f"the bench needs SIGNOFF_{', SIGNOFF_'.join(missing)} (run it through signoff)")
+    told = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    told["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    for name in ("vdd", "vdd_lo", "vdd_hi"):
+        told[name] = float(told[name])
+    return told
+
+
+def logic(name, steps):
+    """A logic waveform of 0 and 1 with real edges, as PWL points (time, level) from level changes."""
+    points = [(0.0, steps[0][1])]
+    for time, level in steps[1:]:
+        points += [(time, points[-1][1]), (time + EDGE, level)]
+    return f"v{name}_logic {name}_logic 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def driver(name, steps):
+    """A pin driven through the source resistance at the supply's level, so that a high input follows vdd."""
+    return "\n".join([
+        logic(name, steps),
+        f"b{name} {name}_drive 0 v=v(vdd)*v({name}_logic)",
+        f"r{name} {name}_drive {name} {DRIVE_OHMS:g}",
+    ])
+
+
+def deck(told, title, supply, bank_steps, osc_steps, stop, table):
+    dac = [(NOMINAL_DAC >> bit) & 1 for bit in range(4)]
+    lines = [
+        f"* {title} at {told['corner']}",
+        f".include {told['header']}",
+        f".include {told['netlist']}",
+        f".include {ROOT / 'spice/pavpierce.spice'}",
+        f".include {ROOT / 'benches/parts.spice'}",
+        ".option method=trap",
+        "",
+        "* supplies",
+        f"vsupply vdd 0 pwl({' '.join(f'{time:.6g} {volts:.6g}' for time, volts in supply)})",
+        f"vbench bench_vdd 0 {told['vdd']:.6g}",
+        "",
+        "* oscillator, coil, reference and load",
+        "xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce",
+        "xcoil tank_g tank_d coil",
+        "xsink iref bench_vdd 0 iref_sink",
+        f"cload lo 0 {LOAD_FARADS:g}",
+        "",
+        "* digital pins",
+        driver("bias_en", [(0.0, 1)]),
+        driver("osc_en", osc_steps),
+        *(driver(f"dac{bit}", [(0.0, dac[bit])]) for bit in range(4)),
+        *(driver(f"bank{bit}", [(time, (code >> bit) & 1) for time, code in bank_steps]) for bit in range(3)),
+        "",
+        ".control",
+        "op",
+        "let op_tank_d = v(tank_d)",
+        "let op_idd = -i(vsupply)",
+        "print op_tank_d",
+        "print op_idd",
+        "save " + " ".join(PROBES),
+        f"tran {told['step']:g} {stop:g} 0 {told['step']:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} " + " ".join(PROBES),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def simulate(told, name, **parts):
+    folder = Path(told["dir"])
+    table = folder / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck(told, name, table=table.name, **parts))
+    print(f"osc: running {name} at {told['corner']}", file=sys.stderr)
+    text = spice_run.run(path, folder / f"{name}.log")
+    values = spice_run.read_values(text)
+    bias = (spice_run.need(values, "op_tank_d", name), spice_run.need(values, "op_idd", name))
+    return bias, spice_run.read_table(table, PROBES)
+
+
+def sweep(told):
+    """Run every bank code in one transient, and return each code's frequency."""
+    steps = [(0.0, 0)] + [(SWEEP_START + code * CODE_TIME, code) for code in CODES if code]
+    stop = SWEEP_START + len(CODES) * CODE_TIME
+    bias, data = simulate(told, "sweep", supply=[(0.0, told["vdd"])], bank_steps=steps,
+                          osc_steps=[(0.0, 0), (ENABLE_AT, 1)], stop=stop)
+    found = {}
+    for code in CODES:
+        end = SWEEP_START + (code + 1) * CODE_TIME - 0.5e-9
+        found[code] = waveform.frequency(data["time"], data["v(tank_g)"], end - MEASURE_TIME, end)
+    return bias, found, len(data["time"])
+
+
+def restart(told, code, push):
+    """Start from the settled bias at one code, then move the supply between its limits."""
+    supply = [(0.0, told["vdd"])]
+    stop = FINAL[1]
+    if push:
+        supply += [(LOW_RAMP[0], told["vdd"]), (LOW_RAMP[1], told["vdd_lo"]), (HIGH_RAMP[0], told["vdd_lo"]), (HIGH_RAMP[1], told["vdd_hi"])]
+        stop = HIGH_MEASURE[1]
+    bias, data = simulate(told, "restart", supply=supply, bank_steps=[(0.0, code)],
+                          osc_steps=[(0.0, 0), (ENABLE_AT, 1)], stop=stop)
+    return bias, data
+
+
+def figures(told, code, data, push):
+    time, gate = data["time"], data["v(tank_g)"]
+    found = {}
+    frequency = waveform.frequency(time, gate, *FINAL)
+    period = 1 / frequency
+    found["f0_mhz"] = frequency / 1e6
+    found["f0_error_pct"] = waveform.error_pct(frequency, TARGET_HZ)
+    found["f0_offset_pct"] = waveform.offset_pct(frequency, TARGET_HZ)
+    found["bank_code"] = code
+
+    amplitude = waveform.amplitude(time, gate, *FINAL, period)
+    found["amp_gate_mv"] = amplitude * 1e3
+    found["amp_drain_mv"] = waveform.amplitude(time, data["v(tank_d)"], *FINAL, period) * 1e3
+
+    edges = waveform.crossings(time, data["v(osc_en)"], told["vdd"] / 2, "rise")
+    if len(edges) != 1:
+        raise waveform.MeasureError(f"osc_en rose {len(edges)} times, not once")
+    reached = waveform.time_to_fraction(time, gate, edges[0], FINAL[1], period, amplitude)
+    found["t90_ns"] = (reached - edges[0]) * 1e9
+
+    found["lo_swing_pct"] = 100 * waveform.least_swing(time, data["v(lo)"], *FINAL, period) / told["vdd"]
+    found["idd_ma"] = -waveform.mean(time, data["i(vsupply)"], *FINAL) * 1e3
+
+    if push:
+        low = waveform.frequency(time, gate, *LOW_MEASURE)
+        high = waveform.frequency(time, gate, *HIGH_MEASURE)
+        slope = waveform.pushing(low, high, told["vdd_lo"], told["vdd_hi"])
+        found["f_vdd_lo_mhz"] = low / 1e6
+        found["f_vdd_hi_mhz"] = high / 1e6
+        found["push_mhz_per_v"] = abs(slope) / 1e6
+        found["push_signed_mhz_per_v"] = slope / 1e6
+    return found
+
+
+def step():
+    chosen = float(os.environ.get("OSC_STEP_PS", "4")) * 1e-12
+    if not 0 < chosen <= STEP:
+        raise spice_run.SimulationError(f"OSC_STEP_PS must lie above 0 and at most {STEP * 1e12:g}")
+    return chosen
+
+
+def main():
+    told = environment()
+    told["step"] = step()
+    push = not told["seed"]
+
+    bias, frequencies, points = sweep(told)
+    code, _ = waveform.nearest(frequencies, TARGET_HZ)
+    again, data = restart(told, code, push)
+    # The runs start at different bank codes, whose leakage moves the bias by parts per million; a
+    # different mismatch draw would move it by about a percent.
+    if any(abs(first - second) > BIAS_TOLERANCE * abs(first) for first, second in zip(bias, again)):
+        raise spice_run.SimulationError(f"the two runs settled to different biases, {bias} and {again}")
+    points += len(data["time"])
+    limit = POINT_LIMIT * STEP / told["step"]
+    if points > limit:
+        raise spice_run.SimulationError(f"the runs took {points} time points, over the bench's {limit:.0f}")
+
+    found = figures(told, code, data, push)
+    for number, frequency in frequencies.items():
+        found[f"sweep_code{number}_mhz"] = frequency / 1e6
+    found["op_tank_d_mv"] = bias[0] * 1e3
+    found["op_idd_ma"] = bias[1] * 1e3
+    found["time_points"] = points
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice_run.SimulationError, waveform.MeasureError) as error:
+        print(f"osc: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+# ngspice runs and their output
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FAILURES = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such vector|"
+    r"is not available|can't evaluate|unable to open|undefined parameter|too (few|many) parameters|unknown model|"
+    r"could not find a valid modelname|transient op", re.I | re.M)
+VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def check_log(text, what):
+    """Raise on any sign of a failed or fallen-back simulation in an ngspice log."""
+    if not text.strip():
+        raise SimulationError(f"{what}: ngspice wrote nothing")
+    found = FAILURES.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.end())]
+        raise SimulationError(f"{what}: ngspice reported '{line.strip()[:160]}'")
+
+
+def run(deck, log):
+    """Run ngspice in batch mode on one deck and return its log, raising on any failure."""
+    deck, log = Path(deck), Path(log)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
+    check_log(text, deck.name)
+    return text
+
+
+def read_values(text):
+    """{name: value} of the lines 'name = number' in a log; the last one wins."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds fewer than two rows of data")
+    header = [word.lower() for word in lines[0]]
+    wanted = ["time", *(name.lower() for name in names)]
+    if header != wanted:
+        raise SimulationError(f"{path} has the columns {header}, not {wanted}")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(wanted):
+        raise SimulationError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise SimulationError(f"{path}: time does not rise from row to row")
+    return {name: data[:, column] for column, name in enumerate(wanted)}
+
+
+def need(values, name, what):
+    """One finite value of a log, or a SimulationError that names it."""
+    value = values.get(name.lower())
+    if value is None or not math.isfinite(value):
+        raise SimulationError(f"{what}: no value of {name} was printed")
+    return value

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan of pavpierce was reviewed against its specification before design work began, by working concrete cases through it at the worst corner with real loads and parasitics. Each finding below was shown with a failing case, and the plan carries its fix. The second group was found by a later reading of the plan. A test or run marked *not built yet* covers a part that does not exist yet, and the finding stays open on the pending list until it does.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Sized by the weak-inversion Bessel law with n = 1.22 while M1 sits at IC 3.6 to 5, gm is only 1.1 to 1.2 times Gmcrit at tt and 0.98 to 1.14 at ss_hot, so the amplitude falls to 50 to 113 mV or the core does not start.
+     - Breaks amplitude, start-up and model agreement
+     - M1 at IC 2 or less at tt (W/L 1230), fT at least 4 f0, the nominal code chosen with n_eff = Ib/(gm UT) from M1's operating point, gm at least 1.35 Gmcrit at ss_hot.
+     - core_op bench, rows core_gm_margin and core_ft at every corner and core_inversion at tt; osc at every corner. Model agreement and the EKV pytest of the model: not built yet.
+   * - DR-2
+     - The DAC's PMOS output injects noise at 2.4 GHz into tank_d comparable to M1's own, which moves the ss_hot phase-noise estimate from -112.3 to -108.6 dBc/Hz.
+     - Removes the phase-noise margin
+     - Gamma-equivalent taken from .noise of the core with the DAC steered into it and the buffer attached, the DAC's share held to 1 dB, and the source devices given most of the headroom.
+     - core_noise bench, row core_dac_noise at every corner. The model's phase noise: not built yet.
+   * - DR-3
+     - At an 8 ps step Gear-2 reads 2.4 GHz 0.48 % low and trapezoidal integration 0.12 % low, so a reported 0.9 % error can be 1.4 %.
+     - Hides a frequency miss
+     - Trapezoidal integration at a step of 4 ps at most, and the transient budget counted in time points.
+     - tests/test_ring.py (an ideal 2.932 nH and 1.500 pF ring reads 2.4000 GHz within 0.05 %, and half the step moves it by less than 0.05 %); the osc bench at tt at 4 ps and 2 ps (``make osc-half-step``).
+   * - DR-4
+     - The Pierce runs near the series resonance of the coil with Ct, and higher still with C3, so closed forms put the plan off-centre; a binary bank spanning 5.5 % has a first step of 1.74 %.
+     - Removes the frequency margin at the corners
+     - Ct found from the full small-signal network, a bank LSB of about 1.5 % of f0 with no step above 1.6 %, tt on code 3.
+     - bank bench, rows bank_step (largest step at most 1.6 %) and bank_q at every corner; osc frequency row at every corner.
+   * - DR-5
+     - Waiting for a 200 kHz filter from reset makes the system transient 12 to 19 times too long for the CPU budget.
+     - Misses the CI time, risks a time-out
+     - The filter's rppd is bypassed while osc_en is low, so the gate line settles through the reference diode and osc_en opens onto a charged filter.
+     - bias bench, row bias_settling (at most 1 us) at every corner; every bench prints its CPU time. The system bench: not built yet.
+   * - DR-6
+     - An ideal 20 uA sink with the iref branch open drives the pin far below ground and can stop the run.
+     - Breaks a bench
+     - The benches feed iref from an NMOS mirror output with 0.5 pF on the pin, which saturates near vss.
+     - bias bench, rows iref_off_low and iref_off_high (V(iref) with bias_en low between vss - 50 mV and vdd) at every corner.
+   * - DR-7
+     - signoff fails a figure that meets a lone maximum only by being negative, so a signed frequency error or pushing slope fails while within limits.
+     - False CI failures
+     - f0_error_pct, amp_error_pct and push_mhz_per_v are magnitudes, and the signed values are printed as f0_offset_pct and push_signed_mhz_per_v.
+     - tests/test_waveform.py (known signals of both signs give positive error figures).
+   * - DR-8
+     - 12 fF of tank change over the supply range gives 40.4 MHz/V, exactly the limit.
+     - No pushing margin
+     - At most 8 fF of tank-referred change (27 MHz/V), counting C1 and C2 changes at a quarter weight.
+     - osc push_mhz_per_v at every corner; buffer_load_change in the buffer bench.
+   * - DR-9
+     - At the wcs corner bank code 3 sits at 2.32 GHz, where Gmcrit is 9.6 % higher, so a model bench with a fixed code may not oscillate.
+     - Breaks the model rows at ss_hot
+     - The model bench picks the code whose small-signal resonance lies nearest 2.40 GHz and fails loudly if the transistor run does not oscillate.
+     - core_op already picks its code so. The model bench: not built yet.
+   * - DR-10
+     - The core, bank and DAC are drawn as three separate cells with estimated capacitors between them, so the tank lines are never extracted. Lines of 0.5 ohm from each coil terminal to the core and bank raise tank loss and Gmcrit by 23 %, and the ss_hot gm margin falls from 1.35 to 1.10, while every row still passes on a netlist without them.
+     - Hides a start-up and amplitude miss after layout
+     - The layout must hold a parent cell that places and wires pierce_core, cap_bank and bias_dac up to the coil terminals; DRC, LVS and extraction run on that parent, the tank lines' resistance is extracted, and the transistor rows run on its netlist.
+     - Not built yet (the layout).
+   * - DR-11
+     - The own measurement of LU.b and the wide-metal spacing rules was dropped in favour of the kit's deck, so an N+ area 25 um from a substrate tie that the deck run misses ships with zero DRC errors.
+     - Ships a latch-up fault
+     - A script of the project's own measures both rules on the finished layout geometry (every N+ area outside a well within 20 um of a substrate tie; 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um beside TopMetal2 wider than 5 um over a run above 50 um), fails on a violation or a missing input, and runs in CI.
+     - Not built yet (the layout).
+
+Sound on review
+---------------
+
+Gmcrit = 4 w Ct / Q whatever the C3 split when C1 = C2 holds for the closed form (the full network, with gds and the bank, gives a somewhat lower Gmcrit for a small C3, which is why C3 is small here). The worked example's arithmetic, a supply current of about 1.9 mA at tt against 3.2 mA, the bank switch nodes staying reverse-biased off and near vss on, the filter's settling and area, a start-up time constant of 1 to 10 ns and a buffer loading under 2 % of the tank loss were found sound.

@@ -1,0 +1,33 @@
+* pavpierce top level
+
+.subckt pavpierce tank_g tank_d iref bias_en osc_en dac[3] dac[2] dac[1] dac[0] bank[2] bank[1] bank[0] lo vdd vss
+
+* leaves
+xcore tank_g tank_d vss pierce_core
+xbank tank_g tank_d bank[2] bank[1] bank[0] vdd vss cap_bank
+xdac iref bias_en osc_en dac[3] dac[2] dac[1] dac[0] tank_d vdd vss bias_dac
+xbuffer tank_d osc_en lo vdd vss lo_buffer
+
+* wire loads at the ports of pierce_core
+xcw_core_g tank_g vss cparasitic c=8f
+xcw_core_d tank_d vss cparasitic c=8f
+
+* wire loads at the ports of cap_bank
+xcw_bank_g tank_g vss cparasitic c=6f
+xcw_bank_d tank_d vss cparasitic c=6f
+
+* wire loads at the ports of bias_dac
+xcw_dac_out tank_d vss cparasitic c=5f
+xcw_dac_iref iref vss cparasitic c=5f
+
+* wire loads at the ports of lo_buffer
+xcw_buffer_in tank_d vss cparasitic c=3f
+xcw_buffer_lo lo vss cparasitic c=5f
+
+* wire loads between leaves
+xcw_tank_g tank_g vss cparasitic c=15f
+xcw_tank_d tank_d vss cparasitic c=20f
+xcw_tank_gd tank_g tank_d cparasitic c=2f
+xcw_osc_en osc_en vss cparasitic c=10f
+
+.ends pavpierce

@@ -1,0 +1,81 @@
+# ngspice output tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import cpu_time
+import spice_run
+
+CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+NAMES = ["v(tank_g)", "i(vsupply)"]
+
+
+def test_table_reads_its_columns():
+    print("table: three rows")
+    data = spice_run.read_table(CASES / "table_good.txt", NAMES)
+    assert data["time"] == pytest.approx([4e-12, 8e-12, 12e-12])
+    assert data["i(vsupply)"][-1] == pytest.approx(-1.2e-3)
+
+
+@pytest.mark.parametrize("name", ["table_garbled.txt", "table_short_row.txt", "table_nan.txt", "table_time_back.txt", "no_such_table.txt"])
+def test_bad_tables_fail(name):
+    print(f"table: {name}")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.read_table(CASES / name, NAMES)
+
+
+def test_table_with_other_columns_fails():
+    print("table: columns not asked for")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.read_table(CASES / "table_good.txt", ["v(tank_d)", "i(vsupply)"])
+
+
+def test_values_of_a_good_log():
+    print("log: settled bias")
+    text = (CASES / "log_good.txt").read_text()
+    spice_run.check_log(text, "good")
+    values = spice_run.read_values(text)
+    assert spice_run.need(values, "op_tank_d", "good") == pytest.approx(0.51234)
+    assert spice_run.need(values, "op_idd", "good") == pytest.approx(1.18e-3)
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.need(values, "op_missing", "good")
+
+
+@pytest.mark.parametrize("name", ["log_timestep.txt", "log_transient_op.txt", "log_missing_vector.txt"])
+def test_failed_logs_fail(name):
+    print(f"log: {name}")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_log((CASES / name).read_text(), name)
+
+
+def test_empty_log_fails():
+    print("log: empty")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.check_log("", "empty")
+
+
+def test_analysis_time_takes_the_last_total():
+    print("cpu time: one and two totals")
+    assert cpu_time.analysis_seconds((CASES / "log_acct.txt").read_text()) == pytest.approx(0.0201676)
+    assert cpu_time.analysis_seconds((CASES / "log_acct_two.txt").read_text()) == pytest.approx(4.25)
+
+
+@pytest.mark.parametrize("name", ["log_acct_garbled.txt", "log_good.txt"])
+def test_analysis_time_fails_without_a_total(name):
+    print(f"cpu time: {name}")
+    with pytest.raises(ValueError):
+        cpu_time.analysis_seconds((CASES / name).read_text())
+
+
+def test_post_script_fails_without_its_log(tmp_path):
+    print("cpu time: post script with no run.log")
+    done = subprocess.run([sys.executable, str(BENCHES / "cpu_time.py")], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cpu_s" not in done.stdout

@@ -1,0 +1,17 @@
+# Working on pavpierce
+
+## Set-up and flow
+
+Leaves are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/spice/`. The top level, `spice/pavpierce.spice`, is written by hand. Benches are plain ngspice decks in `benches/`, except `osc`, which is a Python command. `signoff sim signoff/pavpierce.toml BENCH --corner CORNER` runs one bench at one corner while you design, and `make BENCH CORNER=...` does the same. Run one ngspice at a time per worker with `set num_threads=1` (signoff sets it), and take limits on runs by count (time points, samples) rather than by seconds.
+
+Every plain deck ends its `.control` section with `rusage everything`, which the post script reads as the bench's CPU time. A failed `.meas` keeps an old value, and a failed operating point falls back to a transient one without an error, so a bench that relies on either must check it.
+
+## Rules for the project
+
+- Ask a registry only for packages the project imports, never for another project's source or test data. What was refused is not asked for again by another name, route or site.
+- Do not compile with `-march=native`, which gcc 12 miscompiles on some hosts.
+- Name no process or kit that is not installed here. A test of a wrong kit name uses the made-up name `nokit`.
+- Put no `m=` on a subcircuit of the project's own, because ngspice can drop it. Repeat the instance, or use fingers (`ng`) of one device.
+- A planted fault is a patch in `tests/faults/` that signoff applies to a copy. Its first lines say that it is a deliberate test bug.
+- Test inputs written for the project go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`.
+- signoff is the project's sign-off. Its checks are not written, wrapped or tested here. Where it cannot serve the design, the item stays open in `signoff/pending` with a reason that starts with `tool:`.
