@@ -1,0 +1,79 @@
+# Oscillator bench figure tests on a synthetic run
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import osc
+import waveform
+
+STEP = 2e-12
+TOLD = {"vdd": 1.2, "vdd_lo": 1.08, "vdd_hi": 1.32}
+
+
+def synthetic(final_hz, low_hz, high_hz, amplitude=0.18, tau=6e-9):
+    """A gate that grows from osc_en at 2 ns, then sits at other frequencies in the two supply windows."""
+    time = np.arange(1, int(osc.HIGH_MEASURE[1] / STEP) + 2) * STEP
+    frequency = np.where(time < osc.LOW_RAMP[1], final_hz, np.where(time < osc.HIGH_RAMP[1], low_hz, high_hz))
+    phase = 2 * np.pi * np.cumsum(frequency) * STEP
+    start = osc.ENABLE_AT + osc.EDGE / 2
+    envelope = np.where(time > start, amplitude * (1 - np.exp(-(time - start) / tau)), 0.0)
+    gate = 0.5 + envelope * np.sin(phase)
+    return {
+        "time": time,
+        "v(tank_g)": gate,
+        "v(tank_d)": 1.0 - gate,
+        "v(osc_en)": np.clip((time - osc.ENABLE_AT) / osc.EDGE, 0, 1) * TOLD["vdd"],
+        "v(lo)": np.where(np.sin(phase) > 0, 1.2, 0.0) * (time > start),
+        "i(vsupply)": np.full_like(time, -2.0e-3),
+    }
+
+
+def test_figures_of_a_known_run():
+    print("osc figures: 2.41 GHz, 180 mV, 6 ns growth, falling push")
+    found = osc.figures(TOLD, 3, synthetic(2.41e9, 2.401e9, 2.399e9), push=True)
+    assert found["f0_mhz"] == pytest.approx(2410, rel=1e-4)
+    assert found["f0_error_pct"] == pytest.approx(0.4167, rel=1e-2)
+    assert found["f0_offset_pct"] == pytest.approx(0.4167, rel=1e-2)
+    assert found["amp_gate_mv"] == pytest.approx(180, rel=2e-3)
+    assert found["t90_ns"] == pytest.approx(6 * np.log(10), abs=0.4)
+    assert found["idd_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert found["lo_swing_pct"] == pytest.approx(100, rel=1e-6)
+    assert found["push_signed_mhz_per_v"] == pytest.approx(-2 / 0.24, rel=1e-2)
+    assert found["push_mhz_per_v"] == pytest.approx(2 / 0.24, rel=1e-2)
+
+
+def test_figures_below_target_keep_positive_errors():
+    print("osc figures: 2.38 GHz and a rising push")
+    found = osc.figures(TOLD, 0, synthetic(2.38e9, 2.379e9, 2.381e9), push=True)
+    assert found["f0_error_pct"] == pytest.approx(0.8333, rel=1e-2)
+    assert found["f0_offset_pct"] == pytest.approx(-0.8333, rel=1e-2)
+    assert found["push_mhz_per_v"] == pytest.approx(2 / 0.24, rel=1e-2)
+    assert found["push_signed_mhz_per_v"] > 0
+
+
+def test_mismatch_sample_skips_the_push():
+    print("osc figures: no push in a mismatch sample")
+    found = osc.figures(TOLD, 3, synthetic(2.41e9, 2.41e9, 2.41e9), push=False)
+    assert "push_mhz_per_v" not in found
+    assert found["amp_gate_mv"] == pytest.approx(180, rel=2e-3)
+
+
+def test_figures_fail_without_oscillation():
+    print("osc figures: a quiet tank")
+    data = synthetic(2.41e9, 2.41e9, 2.41e9, amplitude=0.0)
+    with pytest.raises(waveform.MeasureError):
+        osc.figures(TOLD, 3, data, push=True)
+
+
+def test_bench_fails_outside_signoff(tmp_path):
+    print("osc: run with no signoff environment")
+    bench = Path(__file__).resolve().parent.parent / "benches/osc.py"
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(bench)], env=environment, cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "f0_mhz" not in done.stdout
