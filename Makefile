@@ -10,7 +10,7 @@ PYTHON := build/venv/bin/python
 BASE_PYTHON ?= /usr/bin/python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test pytest signoff clean osc-half-step $(BENCHES)
+.PHONY: all netlists venv test pytest signoff datasheet clean osc-half-step $(BENCHES)
 # xschem runs that start together can cut a netlist short
 .NOTPARALLEL:
 
@@ -45,6 +45,11 @@ signoff: netlists venv
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# write the datasheet's tables and plots from the last signoff run
+datasheet: venv
+	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
