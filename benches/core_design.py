@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Bessel bias of the core from its operating point
 
-import os
 import sys
 from pathlib import Path
 
@@ -33,13 +32,7 @@ def design(values):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set (run this as a bench's post script)")
-    log = Path(folder) / "run.log"
-    if not log.is_file():
-        raise ValueError(f"{log} is missing")
-    text = log.read_text(errors="replace")
+    text = cpu_time.run_log()
     found = design(spice_run.read_values(text)) | {"cpu_s": cpu_time.analysis_seconds(text)}
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -20,14 +20,19 @@ def analysis_seconds(text):
         raise ValueError(f"the analysis time '{found[-1]}' is not a number") from None
 
 
-def main():
+def run_log():
+    """The log of the deck that a post script follows."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ValueError("SIGNOFF_DIR is not set (run this as a bench's post script)")
     log = Path(folder) / "run.log"
     if not log.is_file():
         raise ValueError(f"{log} is missing")
-    print(f"cpu_s = {analysis_seconds(log.read_text(errors='replace')):.6g}")
+    return log.read_text(errors="replace")
+
+
+def main():
+    print(f"cpu_s = {analysis_seconds(run_log()):.6g}")
 
 
 if __name__ == "__main__":

@@ -15,6 +15,33 @@ Pull resistor too weak to hold the switch nodes
 Step too large at the cap corners
    A 47 fF step at tt grew to 52.7 fF at the wcs corners (bank_cap bench), because the MIM scales and the switch junctions do not, which is 1.69 % of f0. The step was trimmed to 44.4 fF at tt.
 
+Bias DAC
+--------
+
+Reference current moved with the pin voltage
+   With the iref pin on a PMOS node, the bench's NMOS-mirror sink, whose current moves about 5 % per 100 mV on its output, gave a reference error of 10 % across corners. An NMOS clamp (32 um by 1 um) now holds the pin near the sink's own diode voltage.
+
+Self-biased cascode put the pin too low
+   A resistor in the reference branch for the cascode bias left the iref pin near 0.15 V at ss_cold. The cascode bias got a branch of its own.
+
+Source devices lost their headroom at some corners
+   A cascode bias from a resistor-fed stack, and a Vcas diode with no body effect, spread the source devices' Vsd from 0.15 to 0.33 V across corners. The cascode bias now comes from an NMOS that runs at M1's current density, so it tracks the core's drain voltage.
+
+Cascode gate not grounded at 2.4 GHz
+   The output conductance at 2.4 GHz was 1.5 mS. A 5 pF cap_cmim on Vcas and a wider gate switch (Mgo, 20 um) brought it to about 0.3 mS.
+
+Vcas kick when osc_en rises
+   The cascode's gate charge pulled the current 3 % low for 200 ns. More Vcas current, the 5 pF on Vcas and a bias copy fed from the filtered line fixed it.
+
+Bias loop ringing at ff_cold
+   Feeding the bias copy from the unfiltered gate line rang at ff_cold, with a step of -2.7 % at the hand-over. It moved to the filtered line.
+
+Slow filter bypass
+   A 4 um bypass switch slewed the filter too slowly at ss_cold (740 ns to 1 %). It was widened to 16 um.
+
+Gate decoupling raised the noise
+   A capacitor on each source gate, or from the summing node to the gates, raised the DAC's drain noise at 2.4 GHz, so both were removed. The DAC's noise at 2.4 GHz is still about 1.9e-22 A2/Hz at tt, which puts its share of the drain noise at 1.54 dB against the 1 dB budget (core_noise, every corner). This is open.
+
 LO buffer
 ---------
 
@@ -35,6 +62,15 @@ ngspice vectors are local to their plot
 
 log is the natural logarithm
    In this ngspice, log() is the natural logarithm. The noise bench uses log10().
+
+A less-than sign in let
+   ngspice reads a ``<`` in a let expression as a redirection. The decks use ``lt``.
+
+meas does not read a noise plot
+   meas refused the noise analysis, and after a noise run the current plot holds the integrated noise. The noise bench reads the middle point of a three-point spectrum from the previous plot.
+
+Two oscillator runs compared too tightly
+   The osc bench checks that its two runs settled to the same bias, which shows that a mismatch sample drew the same devices twice. At ff_cold the runs start at different bank codes, whose leakage moved the supply current by 2 ppm, and a tolerance of 1 ppm failed the bench. The tolerance is 100 ppm, far below the effect of a different draw.
 
 A vector named c
    In the bank bench, a vector called c collided with the built-in speed of light. It was renamed.
