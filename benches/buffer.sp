@@ -24,9 +24,11 @@ vin tank in 0
 xbuf in en lo vdd 0 lo_buffer
 cload lo 0 100f
 
-* loop injections at the two ends of the feedback resistor
+* loop injections at the two ends of each feedback resistor
 iloop_in 0 xbuf.stage_in dc 0 ac 0
 iloop_out 0 xbuf.stage_out dc 0 ac 0
+iloop2_in 0 xbuf.stage2_in dc 0 ac 0
+iloop2_out 0 xbuf.stage2_out dc 0 ac 0
 
 * the same leaf at the supply extremes
 vtank_lo tank_lo_src 0 dc 0.5 ac 1
@@ -46,7 +48,7 @@ cload_hi lo_hi 0 100f
 .control
 echo "buffer: operating point"
 op
-print v(xbuf.stage_in) v(xbuf.stage_out) v(lo) i(vdd)
+print v(xbuf.gate_n) v(xbuf.stage_in) v(xbuf.stage_out) v(xbuf.stage2_in) v(xbuf.stage2_out) v(lo) i(vdd)
 
 * input admittance at 2.4 GHz
 echo "buffer: input admittance"
@@ -60,23 +62,26 @@ let gin_us = real(y)*1e6
 let cin_change_ff = (imag(y_hi) - imag(y_lo))/omega*1e15
 print cin_ff gin_us cin_change_ff
 
-* loop gain
-* The loop lies wholly inside the leaf, so it cannot be opened from here. Two .ac runs inject a
-* current at each end of Rf; the two-port they give splits into a reciprocal part and inverter 1's
-* transconductance, and the return ratio of that transconductance is the loop gain.
+* loop gain of each stage
+* The loops lie wholly inside the leaf, so they cannot be opened from here. Two .ac runs inject a
+* current at each end of a feedback resistor; the two-port they give splits into a reciprocal part
+* and the stage's transconductance, and the return ratio of that transconductance is the loop gain.
 echo "buffer: loop gain"
 alter vtank acmag = 0
 alter vtank_lo acmag = 0
 alter vtank_hi acmag = 0
+
+* stage 1
+echo "buffer: loop gain of stage 1"
 alter iloop_in acmag = 1
 ac dec 50 1meg 100g
-let z11 = v(xbuf.stage_in)
-let z21 = v(xbuf.stage_out)
+set first_plot = $curplot
 alter iloop_in acmag = 0
 alter iloop_out acmag = 1
 ac dec 50 1meg 100g
-let z11 = ac2.z11
-let z21 = ac2.z21
+alter iloop_out acmag = 0
+let z11 = {$first_plot}.v(xbuf.stage_in)
+let z21 = {$first_plot}.v(xbuf.stage_out)
 let z12 = v(xbuf.stage_in)
 let z22 = v(xbuf.stage_out)
 let det = z11*z22 - z12*z21
@@ -89,11 +94,52 @@ let loop = -gm*y12/(y11*y22 - y12*y12)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop)*180/pi
 print loop_mag[0] loop_phase[0]
-meas ac ugf when loop_mag=1 fall=1
-meas ac phase_at_ugf find loop_phase at=$&ugf
-let ugf_mhz = ugf/1e6
-let phase_margin_deg = 180 + phase_at_ugf
-print ugf_mhz phase_margin_deg
+* Zero the margin first, so that a loop whose measurement fails fails the row.
+let phase_margin_stage1_deg = 0
+meas ac ugf_stage1 when loop_mag=1 fall=1
+meas ac phase_at_ugf_stage1 find loop_phase at=$&ugf_stage1
+let ugf_stage1_mhz = ugf_stage1/1e6
+let phase_margin_stage1_deg = 180 + phase_at_ugf_stage1
+print ugf_stage1_mhz phase_margin_stage1_deg
+set margin_stage1 = "$&phase_margin_stage1_deg"
+
+* stage 2
+echo "buffer: loop gain of stage 2"
+alter iloop2_in acmag = 1
+ac dec 50 1meg 100g
+set first_plot = $curplot
+alter iloop2_in acmag = 0
+alter iloop2_out acmag = 1
+ac dec 50 1meg 100g
+alter iloop2_out acmag = 0
+let z11 = {$first_plot}.v(xbuf.stage2_in)
+let z21 = {$first_plot}.v(xbuf.stage2_out)
+let z12 = v(xbuf.stage2_in)
+let z22 = v(xbuf.stage2_out)
+let det = z11*z22 - z12*z21
+let y11 = z22/det
+let y12 = -z12/det
+let y21 = -z21/det
+let y22 = z11/det
+let gm = y21 - y12
+let loop = -gm*y12/(y11*y22 - y12*y12)
+let loop_mag = mag(loop)
+let loop_phase = cph(loop)*180/pi
+print loop_mag[0] loop_phase[0]
+let phase_margin_stage2_deg = 0
+meas ac ugf_stage2 when loop_mag=1 fall=1
+meas ac phase_at_ugf_stage2 find loop_phase at=$&ugf_stage2
+let ugf_stage2_mhz = ugf_stage2/1e6
+let phase_margin_stage2_deg = 180 + phase_at_ugf_stage2
+print ugf_stage2_mhz phase_margin_stage2_deg
+set margin_stage2 = "$&phase_margin_stage2_deg"
+
+* the lower margin of the two loops
+let phase_margin_deg = $margin_stage1
+if $margin_stage2 lt $margin_stage1
+  let phase_margin_deg = $margin_stage2
+end
+print phase_margin_deg
 
 * transient over 24 whole periods after 10 ns
 echo "buffer: transient"
