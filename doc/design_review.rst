@@ -71,6 +71,26 @@ Findings
      - A script of the project's own measures both rules on the finished layout geometry (every N+ area outside a well within 20 um of a substrate tie; 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um beside TopMetal2 wider than 5 um over a run above 50 um), fails on a violation or a missing input, and runs in CI.
      - Not built yet (the layout).
 
+Changes after the review
+------------------------
+
+The plan's buffer was changed after simulation showed it failing, and the change is recorded here with its own case. It has not had an independent review yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-12
+     - A single AC-coupled inverter self-biased at its trip point has VGSn + VSGp = vdd. At 1.08 V and the ss corners, VTn + |VTp| is close to vdd, so the LO swing at a 150 mV input was 63 % at ss_hot and 39 % at ss_cold (buffer bench), and 53 % at ss_cold in the whole oscillator.
+     - Breaks lo_output at the slow corners
+     - Stage 1 couples its NMOS and PMOS gates separately. The NMOS gate is biased by a divider from osc_en, which also powers the stage down, and the PMOS self-biases through the feedback resistor. A second AC-coupled, self-biased inverter and a DC-coupled output stage follow. Note that the stage's current now follows the high level of osc_en, and that osc_en sources about 10 uA into the divider.
+     - buffer bench, rows buffer_swing, buffer_duty, buffer_load, buffer_load_change and buffer_stability (both feedback loops) at every corner; osc lo_swing_pct.
+
 Sound on review
 ---------------
 

@@ -45,8 +45,23 @@ Gate decoupling raised the noise
 LO buffer
 ---------
 
+No swing at the slow corners with tied gates
+   The first buffer, one AC-coupled inverter self-biased at its trip point, gave 63 % swing at ss_hot and 39 % at ss_cold (buffer bench, 150 mV input), and 53 % at ss_cold in the whole oscillator. Tied gates force VGSn + VSGp = vdd, which leaves almost no overdrive at 1.08 V when VTn + |VTp| is close to vdd. Neither a larger inverter (which broke the 5 fF loading budget first), longer NMOS (33 to 43 %) nor three plain inverters (44 %) fixed it. Stage 1 now couples its two gates separately: a divider from osc_en sets the NMOS gate and the PMOS self-biases through the feedback resistor. Swing is 91 % or more at every corner.
+
+Divider too low
+   With gate_n at half of osc_en, stage 1 had a gain of 1.6 at ss_cold and the swing was 26 %. The divider was raised to two thirds.
+
+Two stages were not enough
+   The split-gate stage followed by one coupled output inverter gave 57 % at ss_cold, since a self-biased inverter there cannot turn about 270 mV into full swing. A third, DC-coupled stage was added.
+
+Typical current over budget
+   A larger stage 1 and output stage drew 954 to 1114 uA at tt. M2 was cut to 3 um and the output stage to 14 and 7 um, for 810 uA.
+
+Input loss from the divider
+   The divider and R1 raised the input conductance to 196 uS. R1 was lengthened to 100 um and the divider to 80 and 160 um, for 137 uS.
+
 Too little gain at 2.4 GHz
-   The first inverters (2 um and 4 um) gave 52 % swing at tt (buffer bench). Both inverters were scaled up (16 um and 28 um PMOS).
+   In the first single-stage buffer, the inverters (2 um and 4 um) gave 52 % swing at tt (buffer bench). Both inverters were scaled up (16 um and 28 um PMOS).
 
 Supply-dependent loading from the Miller effect
    The buffer's input capacitance moved by 7 to 9 fF over the supply range, through inverter 1's Cgd times its gain. A larger inverter 2, an NMOS length of 0.2 um and Cc near 90 fF brought it to 3.75 fF at tt.
@@ -71,6 +86,9 @@ meas does not read a noise plot
 
 Two oscillator runs compared too tightly
    The osc bench checks that its two runs settled to the same bias, which shows that a mismatch sample drew the same devices twice. At ff_cold the runs start at different bank codes, whose leakage moved the supply current by 2 ppm, and a tolerance of 1 ppm failed the bench. The tolerance is 100 ppm, far below the effect of a different draw.
+
+A failed margin dropped out of the minimum
+   In the buffer bench, a phase margin copied with set from a failed measure became an empty string, and the loop fell out of the minimum unnoticed. Each margin is set to zero before its measure, so a failed loop fails the row.
 
 A vector named c
    In the bank bench, a vector called c collided with the built-in speed of light. It was renamed.

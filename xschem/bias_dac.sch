@@ -95,8 +95,8 @@ T {gco is vdd while osc_en is low and vcas while it is high,
 so it serves as the complement of osc_en} 560 540 0 0 0.2 0.2 {}
 T {sources, 5 uA per finger} 100 780 0 0 0.3 0.3 {}
 T {LSB 29 fingers, 145 uA, so code 8 gives 1.16 mA: the Bessel bias for 150 mV at the gate,
-Ib = Icrit chi(x), x = V/(n_eff UT). core_op at tt: Gmcrit 11.09 mS, n_eff 2.78, UT 25.86 mV,
-x 2.085, chi 1.466, Icrit 0.798 mA, Ib 1.170 mA; code 8 gives 1.179 mA and 180.8 mV (osc)} 100 1000 0 0 0.2 0.2 {}
+Ib = Icrit chi(x), x = V/(n_eff UT). core_op at tt: Gmcrit 11.07 mS, n_eff 2.78, UT 25.86 mV,
+x 2.085, chi 1.466, Icrit 0.797 mA, Ib 1.168 mA; code 8 gives 1.179 mA and 181.9 mV (osc)} 100 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=M0 l=0.5u w=29u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 870 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 120 930 0 1 {name=l52 lab=x}

@@ -25,6 +25,6 @@ C {lab_pin.sym} 400 30 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=tank_g}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=tank_d}
-T {C1 + Cgs and C2 + Cdb + loads are equal, 2395 and 2378 fF at tt
+T {C1 + Cgs and C2 + Cdb + loads are equal, 2395 and 2377 fF at tt
 (core_op); C2 is smaller by the drain-side loads} 200 60 0 0 0.2 0.2 {}
 T {small, since C3 and the bank raise Gmcrit} 600 60 0 0 0.2 0.2 {}
