@@ -29,7 +29,7 @@ Findings
      - At an 8 ps step Gear-2 reads 2.4 GHz 0.48 % low and trapezoidal integration 0.12 % low, so a reported 0.9 % error can be 1.4 %.
      - Hides a frequency miss
      - Trapezoidal integration at a step of 4 ps at most, and the transient budget counted in time points.
-     - tests/test_ring.py (an ideal 2.932 nH and 1.500 pF ring reads 2.4000 GHz within 0.05 %, and half the step moves it by less than 0.05 %); the osc bench at tt at 4 ps and 2 ps (``make osc-half-step``).
+     - tests/test_ring.py (an ideal 2.932 nH and 1.500 pF ring reads 2.4000 GHz within 0.05 %, and half the step moves it by less than 0.05 %); the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (``make osc-half-step``, schematic), 0.022 % apart.
    * - DR-4
      - The Pierce runs near the series resonance of the coil with Ct, and higher still with C3, so closed forms put the plan off-centre; a binary bank spanning 5.5 % has a first step of 1.74 %.
      - Removes the frequency margin at the corners
@@ -94,4 +94,4 @@ The plan's buffer was changed after simulation showed it failing, and the change
 Sound on review
 ---------------
 
-Gmcrit = 4 w Ct / Q whatever the C3 split when C1 = C2 holds for the closed form (the full network, with gds and the bank, gives a somewhat lower Gmcrit for a small C3, which is why C3 is small here). The worked example's arithmetic, a supply current of about 1.9 mA at tt against 3.2 mA, the bank switch nodes staying reverse-biased off and near vss on, the filter's settling and area, a start-up time constant of 1 to 10 ns and a buffer loading under 2 % of the tank loss were found sound.
+Gmcrit = 4 w Ct / Q whatever the C3 split when C1 = C2 holds for the closed form. The full network departs from it: Gmcrit rises with the capacitance between gate and drain (core_op at tt, schematic: 10.18 mS at bank code 0 and 12.33 mS at code 7), which is why C3 is kept small. The worked example's arithmetic, a supply current of about 1.9 mA at tt against 3.2 mA, the bank switch nodes staying reverse-biased off and near vss on, the filter's settling and area, a start-up time constant of 1 to 10 ns and a buffer loading under 2 % of the tank loss were found sound.
