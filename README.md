@@ -100,11 +100,13 @@ The transistor amplitude is 19 % above the Bessel prediction with n_eff, because
 | bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency |
 | buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current |
 
-Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s. An osc run at a corner took 88 to 91 s of CPU, a mismatch sample 77 to 79 s, and each of the other benches under 4 s.
+Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s. An osc run at a corner took 88 to 91 s of CPU, a mismatch sample 77 to 79 s, and each of the other benches 6 s or less (bias 4.2 to 5.4 s, buffer 3.3 to 3.5 s, core_op 1.3 to 1.7 s, the others under 1 s).
 
 ## Open items
 
-`signoff/pending` lists every row that is unmet and every part not built yet. The main ones: the model bench (phase noise and model agreement), the sequencer and its system bench, the layouts with their own check of LU.b and wide-metal spacing, and the porting note. The DAC's share of the drain noise is 1.54 to 1.57 dB at every corner against the 1 dB budget. The slow corners use bank code 0, the top of the range, and land 0.38 to 0.46 % above 2.40 GHz.
+`signoff/pending` lists every row that is unmet and every part not built yet. The main ones: the model bench (phase noise and model agreement), the sequencer and its system bench, the layouts with their own check of LU.b and wide-metal spacing, and the porting note. When the layouts are drawn, they must include a parent cell that places and wires pierce_core, cap_bank and bias_dac up to the coil terminals, extracted with the resistance of the tank lines, and the transistor rows must run on that netlist. A script of the project's own must measure LU.b and the wide-metal spacing rules on the finished geometry, in CI, beside the kit's deck.
+
+The DAC's share of the drain noise is 1.54 to 1.57 dB at every corner against the 1 dB budget. The slow corners use bank code 0, the top of the range, and land 0.38 to 0.46 % above 2.40 GHz.
 
 ## Documents
 
