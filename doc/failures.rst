@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives a failure met while designing pavpierce, its cause and the fix. Figures name the bench and corner that showed them, on the schematic.
+Each entry gives a failure met while designing pavpierce, its cause and the fix. Every figure is from the schematic. Where no bench is named, it came from a trial run of the block alone, outside the project's benches, on the design of that moment.
 
 Cap bank
 --------
