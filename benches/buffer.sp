@@ -25,8 +25,8 @@ xbuf in en lo vdd 0 lo_buffer
 cload lo 0 100f
 
 * loop injections at the two ends of each feedback resistor
-iloop_in 0 xbuf.stage_in dc 0 ac 0
-iloop_out 0 xbuf.stage_out dc 0 ac 0
+iloop1_in 0 xbuf.stage_in dc 0 ac 0
+iloop1_out 0 xbuf.stage_out dc 0 ac 0
 iloop2_in 0 xbuf.stage2_in dc 0 ac 0
 iloop2_out 0 xbuf.stage2_out dc 0 ac 0
 
@@ -71,68 +71,46 @@ alter vtank acmag = 0
 alter vtank_lo acmag = 0
 alter vtank_hi acmag = 0
 
-* stage 1
-echo "buffer: loop gain of stage 1"
-alter iloop_in acmag = 1
-ac dec 50 1meg 100g
-set first_plot = $curplot
-alter iloop_in acmag = 0
-alter iloop_out acmag = 1
-ac dec 50 1meg 100g
-alter iloop_out acmag = 0
-let z11 = {$first_plot}.v(xbuf.stage_in)
-let z21 = {$first_plot}.v(xbuf.stage_out)
-let z12 = v(xbuf.stage_in)
-let z22 = v(xbuf.stage_out)
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let gm = y21 - y12
-let loop = -gm*y12/(y11*y22 - y12*y12)
-let loop_mag = mag(loop)
-let loop_phase = cph(loop)*180/pi
-print loop_mag[0] loop_phase[0]
-* Zero the margin first, so that a loop whose measurement fails fails the row.
-let phase_margin_stage1_deg = 0
-meas ac ugf_stage1 when loop_mag=1 fall=1
-meas ac phase_at_ugf_stage1 find loop_phase at=$&ugf_stage1
-let ugf_stage1_mhz = ugf_stage1/1e6
-let phase_margin_stage1_deg = 180 + phase_at_ugf_stage1
-print ugf_stage1_mhz phase_margin_stage1_deg
-set margin_stage1 = "$&phase_margin_stage1_deg"
+* Each stage's resistor runs from its output node to its input node; stage 1's are stage_in and stage_out.
+foreach number 1 2
+  if $number = 1
+    set node = stage
+  else
+    set node = stage2
+  end
+  echo "buffer: loop gain of stage $number"
+  alter iloop{$number}_in acmag = 1
+  ac dec 50 1meg 100g
+  set first_plot = $curplot
+  alter iloop{$number}_in acmag = 0
+  alter iloop{$number}_out acmag = 1
+  ac dec 50 1meg 100g
+  alter iloop{$number}_out acmag = 0
+  let z11 = {$first_plot}.v(xbuf.{$node}_in)
+  let z21 = {$first_plot}.v(xbuf.{$node}_out)
+  let z12 = v(xbuf.{$node}_in)
+  let z22 = v(xbuf.{$node}_out)
+  let det = z11*z22 - z12*z21
+  let y11 = z22/det
+  let y12 = -z12/det
+  let y21 = -z21/det
+  let y22 = z11/det
+  let gm = y21 - y12
+  let loop = -gm*y12/(y11*y22 - y12*y12)
+  let loop_mag = mag(loop)
+  let loop_phase = cph(loop)*180/pi
+  print loop_mag[0] loop_phase[0]
 
-* stage 2
-echo "buffer: loop gain of stage 2"
-alter iloop2_in acmag = 1
-ac dec 50 1meg 100g
-set first_plot = $curplot
-alter iloop2_in acmag = 0
-alter iloop2_out acmag = 1
-ac dec 50 1meg 100g
-alter iloop2_out acmag = 0
-let z11 = {$first_plot}.v(xbuf.stage2_in)
-let z21 = {$first_plot}.v(xbuf.stage2_out)
-let z12 = v(xbuf.stage2_in)
-let z22 = v(xbuf.stage2_out)
-let det = z11*z22 - z12*z21
-let y11 = z22/det
-let y12 = -z12/det
-let y21 = -z21/det
-let y22 = z11/det
-let gm = y21 - y12
-let loop = -gm*y12/(y11*y22 - y12*y12)
-let loop_mag = mag(loop)
-let loop_phase = cph(loop)*180/pi
-print loop_mag[0] loop_phase[0]
-let phase_margin_stage2_deg = 0
-meas ac ugf_stage2 when loop_mag=1 fall=1
-meas ac phase_at_ugf_stage2 find loop_phase at=$&ugf_stage2
-let ugf_stage2_mhz = ugf_stage2/1e6
-let phase_margin_stage2_deg = 180 + phase_at_ugf_stage2
-print ugf_stage2_mhz phase_margin_stage2_deg
-set margin_stage2 = "$&phase_margin_stage2_deg"
+  * Zero the margin first, so that a loop whose measurement fails fails the row.
+  let margin = 0
+  meas ac ugf when loop_mag=1 fall=1
+  meas ac phase_at_ugf find loop_phase at=$&ugf
+  let ugf_mhz = ugf/1e6
+  let margin = 180 + phase_at_ugf
+  echo "ugf_stage{$number}_mhz = $&ugf_mhz"
+  echo "phase_margin_stage{$number}_deg = $&margin"
+  set margin_stage{$number} = "$&margin"
+end
 
 * the lower margin of the two loops
 let phase_margin_deg = $margin_stage1
