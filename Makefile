@@ -1,6 +1,8 @@
 # pavpierce build and checks
 
 CELLS := pierce_core cap_bank bias_dac lo_buffer
+LAYOUTS := pierce_core
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc dac core_op core_noise bank bias buffer
 CORNER ?= tt
 CONFIG := signoff/pavpierce.toml
@@ -10,17 +12,23 @@ PYTHON := build/venv/bin/python
 BASE_PYTHON ?= /usr/bin/python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists venv test pytest signoff datasheet clean osc-half-step $(BENCHES)
+.PHONY: all netlists layouts venv test pytest signoff datasheet clean osc-half-step $(BENCHES)
 # xschem runs that start together can cut a netlist short
 .NOTPARALLEL:
 
-all: netlists
+all: netlists layouts
 
 # netlist each leaf from its schematic
 netlists: $(CELLS:%=build/spice/%.spice)
 
 build/spice/%.spice: xschem/%.sch scripts/netlist.sh
 	scripts/netlist.sh $* $@
+
+# draw each cell from its Magic script
+layouts: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl scripts/layout.sh
+	scripts/layout.sh $*
 
 # build the Python environment of the benches and tests
 venv: build/venv/.done
@@ -31,18 +39,19 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # run one bench at one corner, as make osc CORNER=ss_hot
-$(BENCHES): netlists venv
+$(BENCHES): netlists layouts venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # rerun the oscillator at half the step, to check its integration error
-osc-half-step: netlists venv
+osc-half-step: netlists layouts venv
 	OSC_STEP_PS=2 signoff sim $(CONFIG) osc --corner tt --samples 0
 
-pytest: netlists venv
+pytest: netlists layouts venv
 	$(PYTHON) -m pytest -v tests
 
-signoff: netlists venv
-	signoff run $(CONFIG)
+# sign off every configuration, and fail if any of them fails
+signoff: netlists layouts venv
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
