@@ -1,11 +1,9 @@
-#!/usr/bin/env python3
 # Bessel bias of the core from its operating point
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import cpu_time
 import pierce
 import spice_run
 
@@ -29,18 +27,3 @@ def design(values):
         "ib_offset_pct": 100 * (current - wanted) / wanted,
         "amp_bessel_mv": pierce.amplitude_for_bias(current, gm_critical, slope, thermal) * 1e3,
     }
-
-
-def main():
-    text = cpu_time.run_log()
-    found = design(spice_run.read_values(text)) | {"cpu_s": cpu_time.analysis_seconds(text)}
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ValueError, spice_run.SimulationError) as error:
-        print(f"core_design: failed: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -40,11 +40,7 @@ PROBES = ["v(tank_g)", "v(tank_d)", "v(osc_en)", "v(lo)", "i(vsupply)"]
 
 
 def environment():
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VDD_LO", "VDD_HI")
-    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise spice_run.SimulationError(f"the bench needs SIGNOFF_{', SIGNOFF_'.join(missing)} (run it through signoff)")
-    told = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "VDD_LO", "VDD_HI"))
     told["seed"] = os.environ.get("SIGNOFF_SEED", "")
     for name in ("vdd", "vdd_lo", "vdd_hi"):
         told[name] = float(told[name])
@@ -209,6 +205,7 @@ def main():
         raise spice_run.SimulationError(f"the runs took {points} time points, over the bench's {limit:.0f}")
 
     found = figures(told, code, data, push)
+    found["range_top_pct"], found["range_bottom_pct"] = waveform.range_margins(frequencies, TARGET_HZ)
     for number, frequency in frequencies.items():
         found[f"sweep_code{number}_mhz"] = frequency / 1e6
     found["op_tank_d_mv"] = bias[0] * 1e3

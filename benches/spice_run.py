@@ -1,6 +1,7 @@
 # ngspice runs and their output
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -84,3 +85,11 @@ def need(values, name, what):
     if value is None or not math.isfinite(value):
         raise SimulationError(f"{what}: no value of {name} was printed")
     return value
+
+
+def signoff_environment(names):
+    """{name: value} of the SIGNOFF_ variables that a command bench needs, lower-cased, or a SimulationError."""
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise SimulationError(f"the bench needs SIGNOFF_{', SIGNOFF_'.join(missing)} (run it through signoff)")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}

@@ -92,6 +92,17 @@ def nearest(frequencies, target):
     return min(frequencies.items(), key=lambda item: (abs(item[1] - target), item[0]))
 
 
+def range_margins(frequencies, target):
+    """(top, bottom) in % of target: how far the lowest code lies above target and the highest code below it."""
+    if len(frequencies) < 2:
+        raise MeasureError("a tuning range needs at least two codes")
+    top = frequencies[min(frequencies)]
+    bottom = frequencies[max(frequencies)]
+    if not top > bottom:
+        raise MeasureError(f"the lowest code runs at {top:g} Hz, not above the highest code's {bottom:g} Hz")
+    return offset_pct(top, target), -offset_pct(bottom, target)
+
+
 def offset_pct(value, target):
     return 100.0 * (value - target) / target
 

@@ -8,10 +8,6 @@ xbank tank_g tank_d bank[2] bank[1] bank[0] vdd vss cap_bank
 xdac iref bias_en osc_en dac[3] dac[2] dac[1] dac[0] tank_d vdd vss bias_dac
 xbuffer tank_d osc_en lo vdd vss lo_buffer
 
-* wire loads at the ports of pierce_core
-xcw_core_g tank_g vss cparasitic c=8f
-xcw_core_d tank_d vss cparasitic c=8f
-
 * wire loads at the ports of cap_bank
 xcw_bank_g tank_g vss cparasitic c=6f
 xcw_bank_d tank_d vss cparasitic c=6f

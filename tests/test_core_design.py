@@ -39,12 +39,10 @@ def test_missing_slope_fails():
         core_design.design(spice_run.read_values((CASES / "log_core_op_no_slope.txt").read_text()))
 
 
-def test_post_script_prints_its_figures(tmp_path):
-    print("core design: post script on a known log")
-    (tmp_path / "run.log").write_text((CASES / "log_core_op.txt").read_text())
-    done = subprocess.run([sys.executable, str(BENCHES / "core_design.py")], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    values = spice_run.read_values(done.stdout)
-    assert values["cpu_s"] == pytest.approx(2.5)
-    assert values["icrit_ua"] == pytest.approx(304.35, rel=1e-4)
+@pytest.mark.parametrize("bench", ["core_op.py", "core_noise.py"])
+def test_command_benches_fail_outside_signoff(tmp_path, bench):
+    print(f"{bench}: run with no signoff environment")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(BENCHES / bench)], env=environment, cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "failed" in done.stderr

@@ -120,3 +120,33 @@ def test_frequency_of_a_flat_line_fails():
     time = np.arange(1, 10000) * STEP
     with pytest.raises(waveform.MeasureError):
         waveform.frequency(time, np.full_like(time, 0.5), 1e-9, 9e-9)
+
+
+def test_range_margins_of_a_known_sweep():
+    print("range margins: code 0 at 2.41 GHz, code 7 at 2.38 GHz")
+    sweep = {code: 2.41e9 - code * (0.03e9 / 7) for code in range(8)}
+    top, bottom = waveform.range_margins(sweep, 2.4e9)
+    assert top == pytest.approx(0.4167, rel=1e-3)
+    assert bottom == pytest.approx(0.8333, rel=1e-3)
+
+
+def test_range_margins_keep_their_signs_off_the_range():
+    print("range margins: a range that lies wholly above the target")
+    top, bottom = waveform.range_margins({0: 2.45e9, 7: 2.42e9}, 2.4e9)
+    assert top == pytest.approx(2.0833, rel=1e-3)
+    assert bottom == pytest.approx(-0.8333, rel=1e-3)
+
+
+def test_range_margins_read_codes_not_order():
+    print("range margins: codes given from the top down")
+    forward = waveform.range_margins({0: 2.41e9, 1: 2.40e9, 7: 2.38e9}, 2.4e9)
+    backward = waveform.range_margins({7: 2.38e9, 1: 2.40e9, 0: 2.41e9}, 2.4e9)
+    assert forward == pytest.approx(backward)
+
+
+def test_range_margins_refuse_a_bad_sweep():
+    print("range margins: one code, and a sweep that rises with the code")
+    with pytest.raises(waveform.MeasureError):
+        waveform.range_margins({0: 2.41e9}, 2.4e9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.range_margins({0: 2.38e9, 7: 2.41e9}, 2.4e9)

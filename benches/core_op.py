@@ -1,6 +1,27 @@
-* Pierce core operating point and critical transconductance
-.include spice/pavpierce.spice
-.include benches/parts.spice
+#!/usr/bin/env python3
+# Pierce core operating point and critical transconductance
+
+import resource
+import sys
+from pathlib import Path
+
+import core_design
+import netlist
+import spice_run
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_FILES = [ROOT / "spice/pavpierce.spice"]
+OPTIONAL_TOP_FILES = [ROOT / "spice/osc_core.spice"]
+
+# M1 is found by its nets, since an extracted netlist renames it and splits it into fingers.
+BENCH_NETS = ["tank_g", "tank_d", "iref", "bias_en", "osc_en", "dac3", "dac2", "dac1", "dac0",
+              "bank2", "bank1", "bank0", "lo", "vdd", "0"]
+
+DECK = """* core operating point at {corner}
+.include {header}
+.include {netlist}
+{includes}
+.include {root}/benches/parts.spice
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -49,13 +70,13 @@ foreach code 0 1 2 3 4 5 6 7
   alter vbank1 dc = $&level1
   alter vbank0 dc = $&level0
   op
-  let drain_current = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
-  let gm_dc = @n.xdut.xcore.xm1.nsg13_lv_nmos[gm]
-  let gds = @n.xdut.xcore.xm1.nsg13_lv_nmos[gds]
-  let unity = @n.xdut.xcore.xm1.nsg13_lv_nmos[fug]
+  let drain_current = {ids}
+  let gm_dc = {gm}
+  let gds = {gds}
+  let unity = ({fug}) / {fingers}
   let gate = v(tank_g)
   let celsius = v(temp_c)
-  let squares = @n.xdut.xcore.xm1.nsg13_lv_nmos[w] / @n.xdut.xcore.xm1.nsg13_lv_nmos[l]
+  let squares = {squares}
   set op_values = ( "$&drain_current" "$&gm_dc" "$&gds" "$&unity" "$&gate" "$&celsius" "$&squares" )
 
   alter itest_g acmag = 1
@@ -65,8 +86,8 @@ foreach code 0 1 2 3 4 5 6 7
   alter itest_g acmag = 0
   alter itest_d acmag = 1
   ac lin 481 1.8g 3.0g
-  let z11 = {$gate_plot}.v(tank_g)
-  let z21 = {$gate_plot}.v(tank_d)
+  let z11 = {{$gate_plot}}.v(tank_g)
+  let z21 = {{$gate_plot}}.v(tank_d)
   let z12 = v(tank_g)
   let z22 = v(tank_d)
   let zdet = z11 * z22 - z12 * z21
@@ -140,6 +161,55 @@ let c_imbalance_pct = 100 * abs(c1_ff - c2_ff) / c2_ff
 let c_offset_pct = 100 * (c1_ff - c2_ff) / c2_ff
 print c1_ff c2_ff c3_ff g1_us g2_us g3_us c_imbalance_pct c_offset_pct
 print bank_code f_crit_mhz gmcrit_ms gm_ms gm_over_gmcrit id_ua gm_dc_ms gm_id ut_mv n_eff gds_us ft_ghz vgs_mv inversion
-rusage everything
 .endc
 .end
+"""
+
+
+def core_fingers(netlist_files):
+    """ngspice paths of M1's fingers: every sg13_lv_nmos whose gate is tank_g and channel runs from tank_d to vss."""
+    subcircuits = netlist.read_subcircuits(netlist_files)
+    found = netlist.find_devices(subcircuits, "pavpierce", "xdut", BENCH_NETS, "sg13_lv_nmos", "tank_g", ["tank_d", "0"])
+    if not found:
+        raise netlist.NetlistError("no sg13_lv_nmos between tank_g, tank_d and vss was found")
+    return found
+
+
+def deck(told, fingers):
+    def total(parameter):
+        return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in fingers)
+    squares = " + ".join(f"@n.{path}.nsg13_lv_nmos[w] / @n.{path}.nsg13_lv_nmos[l]" for path in fingers)
+    includes = "\n".join(f".include {path}" for path in told["top_files"])
+    return DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"], includes=includes,
+                       root=ROOT, vdd=told["vdd"], ids=total("ids"), gm=total("gm"), gds=total("gds"),
+                       fug=total("fug"), fingers=len(fingers), squares=squares)
+
+
+def main():
+    told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+    told["top_files"] = [path for path in OPTIONAL_TOP_FILES if path.is_file()] + TOP_FILES
+    fingers = core_fingers([told["netlist"], *told["top_files"]])
+    folder = Path(told["dir"])
+    path = folder / "core_op.sp"
+    path.write_text(deck(told, fingers))
+    print(f"core_op: {len(fingers)} fingers of M1 at {told['corner']}", file=sys.stderr)
+    values = spice_run.read_values(spice_run.run(path, folder / "core_op.log"))
+    found = {name: spice_run.need(values, name, "core_op") for name in (
+        "c1_ff", "c2_ff", "c3_ff", "g1_us", "g2_us", "g3_us", "c_imbalance_pct", "c_offset_pct", "bank_code",
+        "f_crit_mhz", "gmcrit_ms", "gm_ms", "gm_over_gmcrit", "id_ua", "gm_dc_ms", "gm_id", "ut_mv", "n_eff",
+        "gds_us", "ft_ghz", "vgs_mv", "inversion")}
+    found |= {name: value for name, value in values.items() if name.startswith(("f_crit_mhz_code", "gmcrit_ms_code"))}
+    found |= core_design.design(values)
+    found["fingers"] = len(fingers)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice_run.SimulationError, netlist.NetlistError, ValueError) as error:
+        print(f"core_op: failed: {error}", file=sys.stderr)
+        sys.exit(1)
