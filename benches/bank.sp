@@ -1,4 +1,5 @@
 * Cap bank capacitance, Q and frequency steps
+.include spice/osc_core.spice
 .include spice/pavpierce.spice
 .include benches/parts.spice
 

@@ -70,6 +70,7 @@ def deck(told, title, supply, bank_steps, osc_steps, stop, table):
         f"* {title} at {told['corner']}",
         f".include {told['header']}",
         f".include {told['netlist']}",
+        f".include {ROOT / 'spice/osc_core.spice'}",
         f".include {ROOT / 'spice/pavpierce.spice'}",
         f".include {ROOT / 'benches/parts.spice'}",
         ".option method=trap",
