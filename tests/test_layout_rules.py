@@ -1,0 +1,152 @@
+# Substrate-tie reach tests
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "layout_rules.py"
+LU_B_LIMIT_UM = 20.0
+
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+
+def write_cell(folder, name, shapes):
+    """A GDS file holding one top cell, from (layer, x0, y0, x1, y1) boxes in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, x0, y0, x1, y1 in shapes:
+        index = layout.layer(*layer)
+        cell.shapes(index).insert(db.DBox(x0, y0, x1, y1))
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def tie(x0, x1, y0=0.0, y1=1.0):
+    """An abutted substrate tie (pSD over active, with one contact)."""
+    middle = (x0 + x1) / 2
+    return [(PSD, x0, y0 - 0.2, x1, y1 + 0.2), (CONT, middle - 0.08, 0.42, middle + 0.08, 0.58)]
+
+
+def strip(ends):
+    """A 40 um active strip, each end named in ends turned into a 0.5 um tie."""
+    shapes = [(ACTIV, 0.0, 0.0, 40.0, 1.0)]
+    if "left" in ends:
+        shapes += tie(0.0, 0.5)
+    if "right" in ends:
+        shapes += tie(39.5, 40.0)
+    return shapes
+
+
+def run(*paths):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+
+
+def test_strip_tied_at_one_end(tmp_path):
+    print("reach: 39.5 um of N+ tied at its left end")
+    found = figures(run(write_cell(tmp_path, "one_end", strip(["left"]))))
+    assert found["lu_b_reach_one_end_um"] == pytest.approx(39.5, abs=0.05)
+    assert found["lu_b_reach_um"] > LU_B_LIMIT_UM
+    assert found["cpu_s"] >= 0
+
+
+def test_strip_tied_at_both_ends(tmp_path):
+    print("reach: the same strip tied at both ends")
+    found = figures(run(write_cell(tmp_path, "both_ends", strip(["left", "right"]))))
+    assert found["lu_b_reach_both_ends_um"] == pytest.approx(19.5, abs=0.05)
+    assert found["lu_b_reach_um"] <= LU_B_LIMIT_UM
+
+
+def test_reach_is_round_about_a_tie_corner(tmp_path):
+    print("reach: N+ square diagonal to a separate tie")
+    shapes = [(ACTIV, 0.0, 0.0, 1.0, 1.0), *tie(0.0, 1.0), (ACTIV, 4.0, 5.0, 5.0, 6.0)]
+    found = figures(run(write_cell(tmp_path, "diagonal", shapes)))
+    assert found["lu_b_reach_um"] == pytest.approx((4.0 ** 2 + 5.0 ** 2) ** 0.5, abs=0.05)
+
+
+def test_nplus_in_nwell_is_left_out(tmp_path):
+    print("reach: far N+ inside NWell does not count")
+    shapes = strip(["left", "right"]) + [(ACTIV, 100.0, 0.0, 101.0, 1.0), (NWELL, 99.0, -1.0, 102.0, 2.0)]
+    found = figures(run(write_cell(tmp_path, "well_tap", shapes)))
+    assert found["lu_b_reach_um"] == pytest.approx(19.5, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [("far", "near"), ("near", "far")])
+def test_worst_cell_is_picked_in_either_order(tmp_path, order):
+    print(f"worst: cells in the order {order}")
+    cells = {
+        "far": write_cell(tmp_path, "far", strip(["left"])),
+        "near": write_cell(tmp_path, "near", strip(["left", "right"])),
+    }
+    found = figures(run(*(cells[name] for name in order)))
+    assert found["lu_b_reach_far_um"] == pytest.approx(39.5, abs=0.05)
+    assert found["lu_b_reach_near_um"] == pytest.approx(19.5, abs=0.05)
+    assert found["lu_b_reach_um"] == pytest.approx(39.5, abs=0.05)
+
+
+def failure(result):
+    assert result.returncode != 0
+    assert "layout_rules: failed:" in result.stderr
+    assert "lu_b_reach_um" not in result.stdout
+    return result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    print("failure: a missing file")
+    assert "missing" in failure(run(tmp_path / "absent.gds"))
+
+
+def test_text_file_fails(tmp_path):
+    print("failure: a text file named .gds")
+    path = tmp_path / "text.gds"
+    path.write_text("not a layout\n")
+    assert "not a GDS" in failure(run(path))
+
+
+def test_truncated_gds_fails(tmp_path):
+    print("failure: a GDS cut short")
+    path = write_cell(tmp_path, "cut", strip(["left"]))
+    path.write_bytes(path.read_bytes()[:120])
+    assert "cannot be read" in failure(run(path))
+
+
+def test_wrong_top_cell_fails(tmp_path):
+    print("failure: a GDS whose top cell is named otherwise")
+    path = write_cell(tmp_path, "other", strip(["left"]))
+    renamed = path.rename(tmp_path / "expected.gds")
+    assert "no top cell expected" in failure(run(renamed))
+
+
+def test_cell_without_ties_fails(tmp_path):
+    print("failure: N+ with no substrate tie")
+    assert "no substrate tie" in failure(run(write_cell(tmp_path, "untied", strip([]))))
+
+
+def test_tie_without_contact_fails(tmp_path):
+    print("failure: a P+ tie that carries no contact")
+    shapes = [shape for shape in strip(["left"]) if shape[0] != CONT]
+    assert "no substrate tie" in failure(run(write_cell(tmp_path, "open_tie", shapes)))
+
+
+def test_one_bad_file_fails_the_run(tmp_path):
+    print("failure: a good cell followed by a missing one")
+    good = write_cell(tmp_path, "good", strip(["left", "right"]))
+    failure(run(good, tmp_path / "absent.gds"))
+
+
+def test_no_file_fails():
+    print("failure: no file given")
+    failure(run())

@@ -46,7 +46,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
     make test
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer). `make osc-half-step` reruns the oscillator at a 2 ps step. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
+`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules). `make osc-half-step` reruns the oscillator at a 2 ps step. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
 
 ## Ports
 
@@ -99,6 +99,7 @@ The transistor amplitude is 19 % above the Bessel prediction with n_eff, because
 | core_noise | noise deck | drain noise at 2.4 GHz with and without the DAC and buffer |
 | bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency |
 | buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current |
+| layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, per drawn cell and worst (LU.b) |
 
 Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s. An osc run at a corner took 88 to 91 s of CPU, a mismatch sample 77 to 79 s, and each of the other benches 6 s or less (bias 4.2 to 5.4 s, buffer 3.3 to 3.5 s, core_op 1.3 to 1.7 s, the others under 1 s).
 
