@@ -4,9 +4,19 @@ cellname create pierce_core
 load pierce_core
 units microns
 
+# MIM sizes, trimmed on the extracted oscillator core
+set c1_side 18.5
+set c2_side 18.0
+set c3_side 9.0
+
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
+}
+
+proc clear {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    erase $layer
 }
 
 proc stack {layers x0 y0 x1 y1} {
@@ -21,11 +31,12 @@ proc stack {layers x0 y0 x1 y1} {
 
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
+    box values [expr {$x0 + 0.5}]um [expr {$y0 + 0.5}]um [expr {$x0 + 1.5}]um [expr {$y0 + 1.5}]um
     label $name c $layer
     port make
 }
 
-# place a generated device centred at x y, give its cell a fixed name, and return its bounding box
+# place a generated device centred at x y, and give its cell a fixed name
 proc place {name device x y args} {
     box values 0 0 0 0
     magic::gencell $device $name {*}$args
@@ -34,28 +45,56 @@ proc place {name device x y args} {
     set bbox [box values]
     move e [expr {$x - ([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]um
     move n [expr {$y - ([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]um
-    set bbox [box values]
     select clear
-    return $bbox
+}
+
+# Tank capacitors: two rows of two MIMs on each side, their Metal5 bottom plates fed from TopMetal1
+# strips above, between and below the rows, so that no bottom plate is more than half a side from its feed.
+# The top plates are vss and run straight into the centre, which keeps the C1-C2 return on TopMetal1.
+set strip 3.0
+set gap 1.64
+set inner 18.0
+set sea 14.9
+set edge 60.0
+set pitch_y [expr {max($c1_side, $c2_side) - 0.4 + 2 * $gap + $strip}]
+set top [expr {$pitch_y + $strip / 2.0}]
+foreach {side sign} [list $c1_side -1 $c2_side 1] {
+    set near [expr {$sign * ($inner + $side / 2.0)}]
+    set far [expr {$sign * ($inner + 1.5 * $side + 1.3)}]
+    set letter [expr {$sign < 0 ? "c1" : "c2"}]
+    foreach {row y} {a 0.5 b -0.5} {
+        set yc [expr {$y * $pitch_y}]
+        place ${letter}${row}n sg13g2::cap_cmim $near $yc w $side l $side
+        place ${letter}${row}f sg13g2::cap_cmim $far $yc w $side l $side
+        # join the top plates and run them to the centre, clear of the MIM corners by 0.6 um
+        set low [expr {$yc - $side / 2.0 + 0.6}]
+        set high [expr {$yc + $side / 2.0 - 0.6}]
+        set join [expr {$sign * ($inner + $side + 0.65)}]
+        rect m6 [expr {$join - 0.95}] $low [expr {$join + 0.95}] $high
+        rect m6 [expr {$sign * ($inner + 0.3)}] $low [expr {$sign * ($sea - 0.1)}] $high
+    }
+    set x_out [expr {$sign * $edge}]
+    set x_in [expr {$sign * ($inner - 0.6 + 1.2)}]
+    rect m5 [expr {min($x_out, $sign * ($inner - 0.6))}] -$top [expr {max($x_out, $sign * ($inner - 0.6))}] $top
+    foreach y [list $pitch_y 0 -$pitch_y] {
+        set y0 [expr {$y - $strip / 2.0}]
+        set y1 [expr {$y + $strip / 2.0}]
+        set xa [expr {$sign * ($edge - 0.5)}]
+        set xb [expr {$sign * ($inner + 1.5)}]
+        stack {via5 via6} [expr {min($xa, $xb)}] [expr {$y0 + 0.45}] [expr {max($xa, $xb)}] [expr {$y1 - 0.45}]
+    }
 }
 
 # M1: 16 fingers of 10 um, gate ring contacted at both ends of every finger, in a substrate-tie ring
-set pitch 0.51
+set finger_pitch 0.51
 set fingers 16
 place m1 sg13g2::sg13_lv_nmos 0 0 w 10 l 0.13 nf $fingers guard 1 gate_ring 1 conn_gates 1 \
     viasrc 100 viadrn 100 viagate 0 metal_spacing 0.24 set_x_to_guard 3.0 set_y_to_guard 4.0
-
-# C1 and C2 as 2 x 2 arrays with vss on the top plates, C3 above M1
-set c1 [place c1 sg13g2::cap_cmim -32 0 w 18.5 l 18.5 nx 2 ny 2]
-set c2 [place c2 sg13g2::cap_cmim 32 0 w 18 l 18 nx 2 ny 2]
-set c3 [place c3 sg13g2::cap_cmim 0 17 w 9 l 9]
-lassign $c1 c1x0 c1y0 c1x1 c1y1
-lassign $c2 c2x0 c2y0 c2x1 c2y1
-set edge 60
+place c3 sg13g2::cap_cmim 0 17 w $c3_side l $c3_side
 
 # drains up, sources down, on Metal2
 for {set k 0} {$k <= $fingers} {incr k} {
-    set x [expr {($k - $fingers / 2) * $pitch}]
+    set x [expr {($k - $fingers / 2) * $finger_pitch}]
     if {$k % 2 == 0} {
         rect m2 [expr {$x - 0.1}] 4.9 [expr {$x + 0.1}] 11.4
     } else {
@@ -67,15 +106,13 @@ rect m2 -3.67 -11.4 3.67 -10.2
 
 # drain up to C3 and across to C2's bottom plates
 stack {via2 via3 via4} -4.0 10.3 4.0 11.3
-rect m5 -4.2 10.2 [expr {$c2x0 + 1}] 12.2
+rect m5 -4.2 10.2 [expr {$inner - 0.5}] 12.2
 
-# source to the tie ring and up to the vss plate
+# source to the tie ring
 rect m1 -3.67 -9.8 3.67 -9.0
 rect via1 -3.67 -9.8 3.67 -9.0
-stack {via2 via3 via4 via5} -3.5 -11.3 3.5 -10.3
-rect m6 [expr {$c1x1 - 1}] [expr {max($c1y0, $c2y0)}] [expr {$c2x0 + 1}] -10.2
 
-# gate ring out at both sides, the two sides joined below the source
+# gate ring out at both sides, the two sides joined below the source, and across to C1's bottom plates
 rect m1 -6.6 -5.3 -4.5 5.3
 rect m1 4.5 -5.3 6.6 5.3
 stack {via1 via2 via3 via4} -6.5 -5.0 -4.9 5.0
@@ -83,28 +120,35 @@ stack {via1 via2 via3 via4} 4.9 -5.0 6.5 5.0
 rect m5 -6.6 -14 -4.9 5.0
 rect m5 4.9 -14 6.6 5.0
 rect m5 -6.6 -14 6.6 -12.5
+rect m5 [expr {0.5 - $inner}] -14 -4.9 5.0
 
-# tank_g: one plane under the C1 array, a tongue to the gate and one up to C3's top plate
-rect m5 -$edge $c1y0 $c1x1 $c1y1
-rect m5 $c1x1 -14 -4.9 5.0
-rect m5 $c1x1 5.0 -7 22.5
-rect m6 -10 12.5 5.1 22.1
-stack via5 -9.6 13.0 -7.4 21.6
+# C3's bottom plate on the drain, its top plate reached from a tongue of C1's bottom plate
+rect m5 [expr {0.5 - $inner}] 5.0 -7 22.5
+set island [list -13.4 13.1 -4.3 20.9]
 
-# tank_d: one plane under the C2 array
-rect m5 $c2x0 $c2y0 $edge $c2y1
+# vss plate over the centre, cleared round C3's top plate, and down to the source
+rect m6 -$sea -$top $sea $top
+lassign $island ix0 iy0 ix1 iy1
+clear m6 [expr {$ix0 - $gap}] [expr {12.7 - $gap}] [expr {4.3 + $gap}] $top
+rect m6 {*}$island
+stack via5 -12.9 13.6 -10.3 20.4
+stack {via2 via3 via4 via5} -3.5 -11.3 3.5 -10.3
 
-# vss on the top plates of C1 and C2
-rect m6 [expr {$c1x0 + 0.3}] $c1y0 $c1x1 $c1y1
-rect m6 $c2x0 $c2y0 [expr {$c2x1 - 0.3}] $c2y1
+# vss up to TopMetal2 on both sides of C3's top plate
+set vss_top [expr {$top - 0.6}]
+stack via6 -10.5 [expr {0.6 - $top}] 10.5 [expr {12.7 - $gap - 0.6}]
+stack via6 [expr {4.3 + $gap + 0.6}] [expr {$iy0 - $gap}] 10.5 $vss_top
 
-# ports on TopMetal2, the tank lines at the cell's edges
-stack {via5 via6} [expr {0.5 - $edge}] [expr {$c1y0 + 0.5}] [expr {3.5 - $edge}] [expr {$c1y1 - 0.5}]
-stack {via5 via6} [expr {$edge - 3.5}] [expr {$c2y0 + 0.5}] [expr {$edge - 0.5}] [expr {$c2y1 - 0.5}]
-stack via6 -11 -19.5 11 -11
-pin tank_g m7 [expr {0.1 - $edge}] [expr {$c1y0 + 0.1}] [expr {3.9 - $edge}] [expr {$c1y1 - 0.1}]
-pin tank_d m7 [expr {$edge - 3.9}] [expr {$c2y0 + 0.1}] [expr {$edge - 0.1}] [expr {$c2y1 - 0.1}]
-pin vss m7 -11 -19.5 11 -11
+# ports on TopMetal2: the tank lines over C1 and C2, each split by a 3 um slot to stay under the 30 um
+# width that would need slits, and vss on the axis 5 um from both
+foreach sign {-1 1} name {tank_g tank_d} {
+    set outer [expr {$sign * $edge}]
+    set middle [expr {$sign * 38.0}]
+    set near [expr {$sign * 16.0}]
+    pin $name m7 [expr {min($outer, $near)}] -$top [expr {max($outer, $near)}] $top
+    clear m7 [expr {$middle - 1.5}] [expr {3.0 - $top}] [expr {$middle + 1.5}] [expr {$top - 3.0}]
+}
+pin vss m7 -11 -$top 11 $top
 
 save pierce_core
 gds write pierce_core
