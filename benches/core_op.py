@@ -187,6 +187,7 @@ def deck(told, fingers):
 
 def main():
     told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+    scale = spice_run.wire_scale(told)
     told["top_files"] = [path for path in OPTIONAL_TOP_FILES if path.is_file()] + TOP_FILES
     fingers = core_fingers([told["netlist"], *told["top_files"]])
     folder = Path(told["dir"])
@@ -201,6 +202,7 @@ def main():
     found |= {name: value for name, value in values.items() if name.startswith(("f_crit_mhz_code", "gmcrit_ms_code"))}
     found |= core_design.design(values)
     found["fingers"] = len(fingers)
+    found["wire_scale"] = scale
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in found.items():

@@ -191,6 +191,7 @@ def step():
 def main():
     told = environment()
     told["step"] = step()
+    scale = spice_run.wire_scale(told)
     push = not told["seed"]
 
     bias, frequencies, points = sweep(told)
@@ -211,6 +212,7 @@ def main():
         found[f"sweep_code{number}_mhz"] = frequency / 1e6
     found["op_tank_d_mv"] = bias[0] * 1e3
     found["op_idd_ma"] = bias[1] * 1e3
+    found["wire_scale"] = scale
     found["time_points"] = points
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime

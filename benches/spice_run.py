@@ -12,6 +12,7 @@ FAILURES = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such vector|"
     r"is not available|can't evaluate|unable to open|undefined parameter|too (few|many) parameters|unknown model|"
     r"could not find a valid modelname|transient op", re.I | re.M)
+WIRE = re.compile(r"^(Rw\d+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.I)
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -93,3 +94,39 @@ def signoff_environment(names):
     if missing:
         raise SimulationError(f"the bench needs SIGNOFF_{', SIGNOFF_'.join(missing)} (run it through signoff)")
     return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def scaled_wires(netlist, scale, folder):
+    """A copy of an extracted netlist in folder with every wire resistance (Magic's Rw elements) times scale."""
+    if not scale > 0:
+        raise SimulationError(f"a wire scale of {scale} is not positive")
+    source = Path(netlist)
+    lines, count = [], 0
+    for line in source.read_text(errors="replace").split("\n"):
+        match = WIRE.match(line)
+        if match:
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{source}: wire resistor '{line[:60]}' has no plain value") from None
+            line = f"{match[1]}{value * scale:.6g}{match[3]}"
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise SimulationError(f"{source} holds no wire resistance to scale; extract it with parasitics = \"rc\"")
+    target = Path(folder) / f"scaled_{source.name}"
+    target.write_text("\n".join(lines))
+    return target, count
+
+
+def wire_scale(told):
+    """Point told at a netlist with scaled wires when WIRE_SCALE asks for it (a crossing outside CI), and return the scale."""
+    asked = os.environ.get("WIRE_SCALE")
+    if not asked:
+        return 1.0
+    try:
+        scale = float(asked)
+    except ValueError:
+        raise SimulationError(f"WIRE_SCALE={asked!r} is not a number") from None
+    told["netlist"], _ = scaled_wires(told["netlist"], scale, told["dir"])
+    return scale

@@ -79,3 +79,26 @@ def test_post_script_fails_without_its_log(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "cpu_s" not in done.stdout
+
+
+def test_wire_scaling_touches_only_wires(tmp_path):
+    print("wire scale: two wires times 1.32, a device and a capacitor kept")
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt a p q\nRw0 p n1 0.5\nRw1 n1 q 2\nR5 p q 100\nCw0 p q 1f\n.ends\n")
+    target, count = spice_run.scaled_wires(source, 1.32, tmp_path)
+    lines = target.read_text().split("\n")
+    assert count == 2
+    assert lines[1] == "Rw0 p n1 0.66"
+    assert lines[2] == "Rw1 n1 q 2.64"
+    assert lines[3] == "R5 p q 100"
+
+
+def test_wire_scaling_refuses_a_netlist_without_wires(tmp_path):
+    print("wire scale: a netlist extracted without resistance, and a scale of zero")
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt a p q\nCw0 p q 1f\n.ends\n")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.scaled_wires(source, 1.32, tmp_path)
+    source.write_text("Rw0 p q 1\n")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.scaled_wires(source, 0, tmp_path)
