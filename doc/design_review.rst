@@ -91,6 +91,46 @@ The plan's buffer was changed after simulation showed it failing, and the change
      - Stage 1 couples its NMOS and PMOS gates separately. The NMOS gate is biased by a divider from osc_en, which also powers the stage down, and the PMOS self-biases through the feedback resistor. A second AC-coupled, self-biased inverter and a DC-coupled output stage follow. Note that the stage's current now follows the high level of osc_en, and that osc_en sources about 10 uA into the divider.
      - buffer bench, rows buffer_swing, buffer_duty, buffer_load, buffer_load_change and buffer_stability (both feedback loops) at every corner; osc lo_swing_pct.
 
+Review of the first cut and the layout plan
+-------------------------------------------
+
+The first cut was read against its netlists, the typical transient and the bank sweeps at four corners, and the revised frequency, layout and corner plan was then read against the specification with the first cut's figures. Each finding was checked against the kit's files or signoff's behaviour, and the plan carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-13
+     - On the schematic, code 0 reaches only 2411 MHz (+0.46 %) at the slow corners and code 7 only 2379 MHz (-0.88 %) at ff_cold. Extraction adds wiring capacitance and moves every corner down, so the slow corners fall off the top of the range.
+     - Breaks frequency at the slow corners once extracted
+     - The range is centred on the extracted core: C1 and C2 are trimmed after cap_bank is drawn and extracted, so that code 0 lies at least 0.25 % above 2.40 GHz at every corner and code 7 at least 0.25 % below it, with no step above 1.6 %.
+     - osc rows range_top and range_bottom at every corner and range_top_mismatch and range_bottom_mismatch over 8 samples; bank row bank_step.
+   * - DR-14
+     - Magic extracts one device per gate finger, and the first cut's 850 fingers would make one osc run about 25 minutes.
+     - Breaks the 30 minute CI aim
+     - Wide fingers (10 um in M1, longer in DC-gated switches), the DAC's binary sources as one row of equal 20 uA units, and at most 250 MOS in the extracted osc_core and lo_buffer.
+     - osc prints time_points and cpu_s at every run; core_op prints M1's finger count.
+   * - DR-15
+     - The coil's 4.42 ohm sets most of Gmcrit, so 0.24 ohm of tank line uses the whole gm margin at ss_hot, and the gm/Gmcrit row ran on a leaf that holds no tank lines. Magic extracts typical metal with no temperature coefficient.
+     - Hides a start-up and amplitude miss at ss_hot
+     - The loop from the coil terminals through M1, C1 and C2 to the vss return is budgeted at 0.15 ohm as extracted. The bottom plates of C1 and C2 are fed from TopMetal1 strips between their rows, the top plates are vss and return on TopMetal1, and osc_core is extracted with resistance, so that core_op's gm/Gmcrit sees the lines.
+     - core_op row core_gm_margin at every corner on osc_core extracted with resistance; the ss_hot crossing with every extracted wire resistance scaled by 1.32 (``make crossings``).
+   * - DR-16
+     - Magic renumbers devices and splits M1 into fingers, so a bench that reads M1 by its schematic name fails on a drawn cell.
+     - Breaks core_op, core_noise and the model once drawn
+     - M1's gm is taken from the two-port Y at tank_g and tank_d (Y21 - Y12). Where a bench needs M1's current, it finds M1's fingers in the netlist by their nets (gate on tank_g, channel from tank_d to vss), not by name.
+     - core_op and core_noise as command benches on the extracted cells; tests/test_netlist.py.
+   * - DR-17
+     - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so a 40 um NMOS strip tied at one end passes. A Metal2 line 0.20 um from its neighbour breaks the plain spacing too, so it proves nothing about the wide-line rule.
+     - Lets a latch-up hazard ship; a fault that shows nothing
+     - The project's own script measures every part of N+ active outside NWell against the contacted ties and prints the farthest distance. The wide-line spacing is the kit's rule exactly as specified, so no copy is written, and the planted fault sits at 0.22 um between two wide Metal2 lines.
+     - layout_rules bench, row lu_b_reach, with tests/test_layout_rules.py; the layout faults lu_b_far_part and wide_metal_gap.
+
 Sound on review
 ---------------
 
