@@ -12,7 +12,7 @@ PYTHON := build/venv/bin/python
 BASE_PYTHON ?= /usr/bin/python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts venv test pytest signoff datasheet clean osc-half-step $(BENCHES)
+.PHONY: all netlists layouts venv test pytest signoff datasheet clean osc-half-step crossings $(BENCHES)
 # xschem runs that start together can cut a netlist short
 .NOTPARALLEL:
 
@@ -45,6 +45,10 @@ $(BENCHES): netlists layouts venv
 # rerun the oscillator at half the step, to check its integration error
 osc-half-step: netlists layouts venv
 	OSC_STEP_PS=2 signoff sim $(CONFIG) osc --corner tt --samples 0
+
+# run each block's shortest bench at the corner crossings outside CI, and record them in doc/crossings.rst
+crossings: netlists layouts venv
+	$(PYTHON) scripts/crossings.py
 
 pytest: netlists layouts venv
 	$(PYTHON) -m pytest -v tests
