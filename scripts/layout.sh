@@ -19,4 +19,10 @@ if grep -q "^Error\|Error parsing\|invalid command\|can't read" "$cell.log" || [
     grep -m 5 "Error\|invalid command\|can't read" "$cell.log" >&2 || true
     exit 1
 fi
+
+# cover the poly resistors with EXTBlock, which Magic leaves out
+klayout -b -r "$root/scripts/extblock.py" -rd gds="$folder/$cell.gds" >>"$cell.log" 2>&1 || {
+    echo "layout: $cell: EXTBlock step failed; see $folder/$cell.log" >&2
+    exit 1
+}
 cp "$cell.gds" "$root/build/gds/$cell.gds"
