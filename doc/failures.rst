@@ -15,6 +15,26 @@ Pull resistor too weak to hold the switch nodes
 Step too large at the cap corners
    A 47 fF step at tt grew to 52.7 fF at the wcs corners (bank_cap bench), because the MIM scales and the switch junctions do not, which is 1.69 % of f0. The step was trimmed to 44.4 fF at tt.
 
+Cap bank layout
+---------------
+
+These figures are from the drawn bank, extracted with capacitance only (signoff extract, then the bank_leaf deck at tt), unless an entry says otherwise.
+
+Pull resistors missing from the extraction
+   An extraction of a GDS straight from Magic found no rppd, and LVS failed with all six pull resistors missing. Magic writes the resistors without EXTBlock (111/0), and its own GDS reader makes a resistor only where EXTBlock covers the poly. scripts/layout.sh now runs scripts/extblock.py after Magic, which covers every resistor's poly with EXTBlock 0.18 um wide (Rppd.d).
+
+Metal2 over every switch strip
+   With the generator's Metal2 over every source and drain strip, the extraction put 21.5 fF between a0 and b0 and 85.6 fF between a2 and b2, because each pair of neighbouring strips couples along the whole finger on both metals. The strips now stay on Metal1 and are joined only at their ends, which gives 9.5 fF and 37.9 fF.
+
+Gate ring beside the outer strips
+   The generator's gate ring ran 0.18 um from the outermost strips over the full finger and put 4.9 fF between a0 and bank[0]. With metal_spacing 0.6 it stands 0.6 um off, and the figure is 1.9 fF.
+
+Extracted step below the schematic's
+   The drawn bank steps by 37.0 to 38.0 fF at tt against 42.6 to 45.8 fF on the schematic (bank_leaf with --schematic), so its span from code 0 to code 7 is 261 fF against 304 fF. Most of the loss is the Metal1 sidewall between the a and b strips of the switches, about 0.15 fF per um of finger, which the schematic cannot see: a trial run of the bank_leaf deck with those capacitors taken out of the extracted netlist gave 41.1 to 43.1 fF. The other switch-node wiring (6.5 to 12.3 fF per node, mostly the bottom plates and the gate fringe) costs at most 2 %. A wider contact-to-gate spacing (gate_to_diffcont of 0.29 to 0.54 um) gained at most 2.5 %, because the junctions grew, and was not kept. This is open: the frequency plan must be checked with the extracted bank, whose MIMs may need to grow.
+
+Resistance extraction of the bank
+   With parasitics = "rc", Magic put resistors of 0.6 to 3 kohm into the switch nodes and the bank's least Q fell to 10.7 at tt, far more than the metal can explain. The bank is extracted with capacitance only, so its Q leaves out the resistance of the switch strips. A hand estimate of the Metal1 strips (0.11 ohm per square, each tapped at one end) adds about 1.6 ohm to the 2.4 ohm that unit 2 shows at code 4, which would bring that code's Q from 121 to about 72.
+
 Bias DAC
 --------
 
