@@ -1,7 +1,7 @@
 # pavpierce build and checks
 
 CELLS := pierce_core cap_bank bias_dac lo_buffer
-LAYOUTS := pierce_core
+LAYOUTS := pierce_core cap_bank
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc dac core_op core_noise bank bias buffer layout_rules
 CORNER ?= tt
@@ -27,7 +27,7 @@ build/spice/%.spice: xschem/%.sch scripts/netlist.sh
 # draw each cell from its Magic script
 layouts: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl scripts/layout.sh
+build/gds/%.gds: layout/%.tcl scripts/layout.sh scripts/extblock.py
 	scripts/layout.sh $*
 
 # build the Python environment of the benches and tests
