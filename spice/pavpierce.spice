@@ -6,10 +6,6 @@
 xosc tank_g tank_d iref bias_en osc_en dac[3] dac[2] dac[1] dac[0] bank[2] bank[1] bank[0] vdd vss osc_core
 xbuffer tank_d osc_en lo vdd vss lo_buffer
 
-* wire loads at the ports of cap_bank
-xcw_bank_g tank_g vss cparasitic c=6f
-xcw_bank_d tank_d vss cparasitic c=6f
-
 * wire loads at the ports of bias_dac
 xcw_dac_out tank_d vss cparasitic c=5f
 xcw_dac_iref iref vss cparasitic c=5f
