@@ -115,7 +115,7 @@ vss_tap 0 1.5
 
 # units, LSB at the bottom
 # Unit 0's capacitors stand further out, so that its 80 um pull resistors fit inside the cell.
-set capw {8.76 12.33 17.39}
+set capw {9.19 12.93 18.24}
 set fingers {3 5 9}
 set finger_w {21.33 25.6 28.44}
 set gap {2.6 1.1 1.1}

@@ -12,7 +12,7 @@ C {ipin.sym} -180 -360 0 0 {name=p4 lab=bank[1]}
 C {ipin.sym} -180 -330 0 0 {name=p5 lab=bank[0]}
 C {iopin.sym} -180 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -180 -270 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CG0 model=cap_cmim w=8.76u l=8.76u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CG0 model=cap_cmim w=9.19u l=9.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=tank_g}
 C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=a0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS0 l=0.13u w=63.99u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=a0}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=bank[0]}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=b0}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CD0 model=cap_cmim w=8.76u l=8.76u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=CD0 model=cap_cmim w=9.19u l=9.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l7 lab=tank_d}
 C {lab_pin.sym} 0 230 0 1 {name=l8 lab=b0}
 C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RA0 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l17 lab=hold0}
 C {lab_pin.sym} 380 100 0 0 {name=l18 lab=bank[0]}
 C {lab_pin.sym} 420 130 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CG1 model=cap_cmim w=12.33u l=12.33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CG1 model=cap_cmim w=12.93u l=12.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l21 lab=tank_g}
 C {lab_pin.sym} 800 -170 0 1 {name=l22 lab=a1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS1 l=0.13u w=128u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l23 lab=a1}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=bank[1]}
 C {lab_pin.sym} 820 30 0 1 {name=l25 lab=b1}
 C {lab_pin.sym} 820 0 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CD1 model=cap_cmim w=12.33u l=12.33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CD1 model=cap_cmim w=12.93u l=12.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l27 lab=tank_d}
 C {lab_pin.sym} 800 230 0 1 {name=l28 lab=b1}
 C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=RA1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=hold1}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=bank[1]}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CG2 model=cap_cmim w=17.39u l=17.39u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CG2 model=cap_cmim w=18.24u l=18.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l41 lab=tank_g}
 C {lab_pin.sym} 1600 -170 0 1 {name=l42 lab=a2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2 l=0.13u w=255.96u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l43 lab=a2}
 C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=bank[2]}
 C {lab_pin.sym} 1620 30 0 1 {name=l45 lab=b2}
 C {lab_pin.sym} 1620 0 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CD2 model=cap_cmim w=17.39u l=17.39u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CD2 model=cap_cmim w=18.24u l=18.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 1 {name=l47 lab=tank_d}
 C {lab_pin.sym} 1600 230 0 1 {name=l48 lab=b2}
 C {sg13g2_pr/rppd.sym} 1800 -200 0 0 {name=RA2 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
