@@ -1,7 +1,7 @@
 # pavpierce build and checks
 
 CELLS := pierce_core cap_bank bias_dac lo_buffer
-LAYOUTS := pierce_core cap_bank
+LAYOUTS := pierce_core cap_bank osc_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc dac core_op core_noise bank bias buffer layout_rules
 CORNER ?= tt
@@ -66,3 +66,6 @@ datasheet: venv
 
 clean:
 	rm -rf build
+
+# osc_core is drawn from its leaves' views
+build/gds/osc_core.gds: build/gds/pierce_core.gds build/gds/cap_bank.gds

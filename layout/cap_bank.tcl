@@ -237,6 +237,6 @@ for {set k 0} {$k < 3} {incr k} {
 }
 pin vdd m3 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] 1.5
 
-save cap_bank
+writeall force
 gds write cap_bank
 quit -noprompt

@@ -150,6 +150,6 @@ foreach sign {-1 1} name {tank_g tank_d} {
 }
 pin vss m7 -11 -$top 11 $top
 
-save pierce_core
+writeall force
 gds write pierce_core
 quit -noprompt
