@@ -39,7 +39,7 @@ def test_missing_slope_fails():
         core_design.design(spice_run.read_values((CASES / "log_core_op_no_slope.txt").read_text()))
 
 
-@pytest.mark.parametrize("bench", ["core_op.py", "core_noise.py"])
+@pytest.mark.parametrize("bench", ["core_op.py", "core_noise.py", "bias.py"])
 def test_command_benches_fail_outside_signoff(tmp_path, bench):
     print(f"{bench}: run with no signoff environment")
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}

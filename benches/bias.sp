@@ -1,53 +1,0 @@
-bias_dac power-up and hand-over to the core
-.include benches/parts.spice
-
-* power the DAC and its reference sink
-vdd vdd 0 {vdd}
-xsink iref vdd 0 iref_sink
-
-* drive bias_en at 50 ns, osc_en at 1.5 us and code 8 through 1 kohm
-vbias bias_en_drive 0 pulse(0 {vdd} 50n 100p 100p 10u 20u)
-rbias bias_en_drive bias_en 1k
-vosc osc_en_drive 0 pulse(0 {vdd} 1.5u 100p 100p 10u 20u)
-rosc osc_en_drive osc_en 1k
-vdac3 dac3_drive 0 {vdd}
-rdac3 dac3_drive dac3 1k
-vdac2 dac2_drive 0 0
-rdac2 dac2_drive dac2 1k
-vdac1 dac1_drive 0 0
-rdac1 dac1_drive dac1 1k
-vdac0 dac0_drive 0 0
-rdac0 dac0_drive dac0 1k
-
-* load the DAC with the core through the coil
-xdac iref bias_en osc_en dac3 dac2 dac1 dac0 out vdd 0 bias_dac
-vcore out tank_d 0
-xcoil tank_g tank_d coil
-xcore tank_g tank_d 0 pierce_core
-
-.control
-* check the iref pin while powered down
-op
-let iref_off_mv = v(iref) * 1000
-let iref_headroom_mv = (v(vdd) - v(iref)) * 1000
-print iref_off_mv iref_headroom_mv
-
-save i(vcore) @n.xdac.xmdd.nsg13_lv_nmos[ids]
-tran 0.5n 1.6u
-echo "bias: transient done"
-
-* time the settling of the dummy current, which the core takes over
-let dummy = @n.xdac.xmdd.nsg13_lv_nmos[ids]
-meas tran dummy_final avg dummy from=1.40u to=1.49u
-let deviation = abs(dummy / dummy_final - 1) * (time lt 1.49u)
-meas tran settled when deviation = 0.01 cross=last
-let t_settle_ns = (settled - 50.05n) * 1e9
-print t_settle_ns
-
-* The core current is averaged over 20 ns, from 10 ns after the move, across the start of oscillation.
-meas tran core_after avg i(vcore) from=1.51u to=1.53u
-let ib_step_pct = 100 * (core_after / dummy_final - 1)
-print ib_step_pct
-rusage everything
-.endc
-.end
