@@ -9,6 +9,16 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+proc stack {layers x0 y0 x1 y1} {
+    foreach layer $layers {
+        rect $layer $x0 $y0 $x1 $y1
+        # TopMetal1 must enclose TopVia1 by 0.42 um, more than the contact itself carries
+        if {$layer eq "via5"} {
+            rect m6 [expr {$x0 - 0.45}] [expr {$y0 - 0.45}] [expr {$x1 + 0.45}] [expr {$y1 + 0.45}]
+        }
+    }
+}
+
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
     box values [expr {$x0 + 0.1}]um [expr {$y0 + 0.1}]um [expr {$x0 + 0.9}]um [expr {$y0 + 0.9}]um
@@ -39,6 +49,12 @@ set core_y [expr {$by1 + $space + $core_half}]
 set core [use pierce_core xcore 0 $core_y]
 lassign $core cx0 cy0 cx1 cy1
 
+# DAC below the bank
+set dac_height 92.0
+set dac [use bias_dac xdac 0 [expr {$by0 - $space - $dac_height}]]
+lassign $dac dx0 dy0 dx1 dy1
+set bottom [expr {$dy0 - 6.0}]
+
 # tank lines over the bank's edges, joined to the core's tank plates
 foreach sign {-1 1} {
     set outer [expr {$sign * $edge}]
@@ -46,8 +62,39 @@ foreach sign {-1 1} {
     rect m7 [expr {min($outer, $inner)}] $by0 [expr {max($outer, $inner)}] $cy0
 }
 
-# vss spine on the axis through every leaf
-rect m7 -11 $by0 11 $cy1
+# DAC output up to the tank_d line, and the vss spine on the axis through every leaf
+rect m7 [expr {$edge - 8.0}] [expr {$dy1 - 6.0}] [expr {$edge - 0.1}] $by0
+rect m7 -11 [expr {$dy1 - 6.0}] 11 $cy1
+
+# bank pins down through the gap and along the left edge to the bottom
+# Each pin takes its own track in the gap and its own column outside the cell's left edge, so nothing crosses.
+set bank_pins [list bank\[0\] -54.25 bank\[1\] -50.85 bank\[2\] -47.45 bank_vdd -43.5]
+set k 0
+foreach {name x} $bank_pins {
+    set track [expr {$by0 - 1.0 - $k}]
+    set column [expr {-$edge - 1.5 - $k}]
+    rect m3 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$by0 + 0.5}]
+    rect via3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+    rect m4 [expr {$column - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
+    rect via3 [expr {$column - 0.2}] [expr {$track - 0.2}] [expr {$column + 0.2}] [expr {$track + 0.2}]
+    if {$name eq "bank_vdd"} {
+        rect m3 [expr {$column - 0.25}] [expr {$bottom + 2.5}] [expr {$column + 0.25}] [expr {$track + 0.25}]
+        stack {via3 via4 via5} [expr {$column - 0.25}] [expr {$bottom + 2.5}] [expr {$column + 0.25}] [expr {$bottom + 4.5}]
+    } else {
+        pin $name m3 [expr {$column - 0.25}] $bottom [expr {$column + 0.25}] [expr {$track + 0.25}]
+    }
+    incr k
+}
+
+# vdd bar below the DAC, joined to the DAC's own and to the bank's column
+rect m6 [expr {-$edge - 5.5}] [expr {$bottom + 1.5}] 30.0 [expr {$bottom + 4.5}]
+rect m6 -30.0 [expr {$bottom + 1.5}] 30.0 [expr {$dy0 + 2.5}]
+pin vdd m6 -30.0 [expr {$bottom + 1.5}] 30.0 [expr {$bottom + 4.5}]
+
+# DAC pins down to the bottom edge
+foreach {name x} [list iref -55.5 dac\[3\] -41.4 dac\[2\] -34.2 dac\[1\] -27.0 dac\[0\] -19.8 bias_en -13.3 osc_en 29.9] {
+    pin $name m3 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$dy0 + 0.6}]
+}
 
 # coil terminals at the top edge, straight above C1 and C2
 set top [expr {$cy1 + $terminal}]
