@@ -1,7 +1,7 @@
 # pavpierce build and checks
 
 CELLS := pierce_core cap_bank bias_dac lo_buffer
-LAYOUTS := pierce_core
+LAYOUTS := pierce_core bias_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := osc dac core_op core_noise bank bias buffer
 CORNER ?= tt

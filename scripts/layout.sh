@@ -19,4 +19,6 @@ if grep -q "^Error\|Error parsing\|invalid command\|can't read" "$cell.log" || [
     grep -m 5 "Error\|invalid command\|can't read" "$cell.log" >&2 || true
     exit 1
 fi
-cp "$cell.gds" "$root/build/gds/$cell.gds"
+
+# Magic leaves EXTBlock out of its rppd resistors, so add it with KLayout
+"${PYTHON_EXE:-python3}" "$root/scripts/extblock.py" "$cell.gds" "$root/build/gds/$cell.gds"
