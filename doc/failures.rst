@@ -40,7 +40,40 @@ Slow filter bypass
    A 4 um bypass switch slewed the filter too slowly at ss_cold (740 ns to 1 %). It was widened to 16 um.
 
 Gate decoupling raised the noise
-   A capacitor on each source gate, or from the summing node to the gates, raised the DAC's drain noise at 2.4 GHz, so both were removed. The DAC's noise at 2.4 GHz is still about 1.9e-22 A2/Hz at tt, which puts its share of the drain noise at 1.54 dB against the 1 dB budget (core_noise, every corner). This is open.
+   A capacitor on each source gate, or from the summing node to the gates, raised the DAC's drain noise at 2.4 GHz, so both were removed. The DAC's noise at 2.4 GHz was still about 1.9e-22 A2/Hz at tt, which put its share of the drain noise at 1.54 dB against the 1 dB budget (core_noise, every corner). This was the first attempt at the core_dac_noise row.
+
+Too many devices for the extracted oscillator
+   The binary sources held 435 fingers of 1 um, and Magic extracts one device per finger. The DAC was rebuilt as one row of equal 20 uA units (the reference, the 2-unit base, the 7, 14, 28 and 56 units of the bits and the 2-unit cascode-bias copy), with 20 um fingers for the steering pair and 40 um fingers for the dummy. It extracts as 155 MOS.
+
+Sources pushed out of saturation at ss_cold
+   In the first unit-row trial (4 um units, the steering pair in 20 um fingers, DAC alone with the bench's sink and core), the common source node sat at 0.92 V at ss_cold and code 8 gave 1048 uA. The wide cascode fingers and the unit-sized copy that feeds the cascode bias put the node about 60 mV higher than in the first cut. A narrower diode in the cascode bias (Mcb) lowers vcas, so the sources keep 24 mV (ss_hot) and 43 mV (ss_cold) above their saturation voltage.
+
+Reference cascode in triode at ff_cold
+   At 1.32 V the units' drains sit about 0.55 V below vdd, while the reference's gate is only about 0.55 V below vdd, so its own cascode (Mrc) cannot stay in saturation. Mrc enters triode, the reference sees 90 mV less drain voltage than the units and code 8 reads 58.7 units instead of 58 (same trial). Mrc was narrowed to 1.1 um, which centres the ratio between 58.1 at ss_cold and 58.7 at ff_cold.
+
+iref pin lifted by a wider clamp
+   With the clamp (Mnc) at 32 um, the pin sat at 0.44 to 0.46 V at tt, where the bench's sink gives 20.9 to 21.0 uA, and code 8 reached 1219 uA (trial). Mnc is 26 um in two fingers, which puts the pin at 0.40 V at tt and code 8 at 1112 to 1202 uA over the corners (dac).
+
+Capacitor on the cascodes' common source raised the noise
+   Second attempt at core_dac_noise. The idea was to return the sources' noise at 2.4 GHz locally through 2.5 pF of cap_cmim (four 20 um squares) from the common source node x to vdd. At 2.4 GHz the DAC's drain noise is a mean of the sources' and the cascode's channel noise, weighted by the cascode's gm squared and by (2 pi f0 Cx) squared. Without the capacitor, x carries about 0.5 pF, so 64 % of the sources' noise and 32 % of the cascode's reach the drain (an AC transfer run at tt). At tt the sources put 1.15e-22 A2/Hz and the cascode 7.2e-23 into the drain (a .noise breakdown of the core_noise circuit), and 4kT gamma gm is larger for the cascode (gm 9.5 mS) than for the sources (8.4 mS). A large Cx therefore leaves the cascode's full noise, and helps only if the cascode runs below about 4/V of gm/Id, a saturation voltage near 0.45 V, while ss_cold (1.08 V, -40 C) leaves 0.51 V for both devices. With Cx and the longest cascode that the headroom allowed (240 um by 0.5 um, 0.21 V saturation voltage, 34 mV to spare at ss_cold), the cascode's noise at the drain rose to 2.2e-22 A2/Hz. core_noise gave 1.84 dB at tt, 1.82 dB at ss_hot, 1.89 dB at ss_cold and 1.87 dB at ff_cold (schematic). It cost 1600 um2 of MIM and eight MOS, and was dropped.
+
+DAC noise share out of reach
+   Third attempt, which was kept. The sources got more of the headroom: the unit went from 4 um to 3 um at 20 uA (a third more current density), and the steering pair from 0.2 um to 0.13 um long, which needs less saturation voltage and puts less gate capacitance on x. At tt the sources' gm fell from 8.4 to 7.4 mS and their saturation voltage rose from 0.234 to 0.260 V. The shorter cascode's noise at the drain fell from 7.2e-23 to 3.3e-23 A2/Hz, while more of the sources' noise passes (1.15e-22 to 1.27e-22), so the DAC's total fell from 1.87e-22 to 1.66e-22. At ss_cold the sources have 0.267 V (43 mV above saturation) and the cascode 0.245 V (84 mV above). core_noise gives 1.330 dB at tt, 1.323 dB at ss_hot, 1.318 dB at ss_cold and 1.362 dB at ff_cold (schematic). The cost is the iref pin: the denser reference lowers vg at ss_cold, where the clamp can only hold the pin at 0.36 V against the sink's 0.43 V diode voltage, so the sink gives 19.1 uA and code 8 1111.9 uA, 0.9 % above the ib_nominal floor. The row stays unmet. To reach 1 dB the DAC may add about 1.15e-22 A2/Hz at tt, beside M1's own 2.3e-22 and the bank's and buffer's 1.8e-23. With gamma near 1.2 for these devices at 2.4 GHz, the device that the drain sees would need a gm of at most 5.8 mS at 1.16 mA (5/V of gm/Id, a saturation voltage near 0.4 V), and the two PMOS of the stack have 0.51 V between them at ss_cold before the drain swing of about 0.17 V.
+
+Bias DAC layout
+---------------
+
+pSD short of the PMOS gates
+   With gate contacts on one side only, the kit's generator placed the n-well tap ring 0.3 um from the channel on the other side, which broke pSD.i on every PMOS and pSD.j on the NMOS. Every device of the DAC but the wide ones is drawn with set_y_to_guard 0.8.
+
+Gate via crowded the drain strips
+   The generator's gate via on a 0.5 um finger, and on the gate bar of the two-finger clamp, sat 0.1 um from the source and drain strips (M2.b). The gate pull-ups Mu0 to Mu3 were widened to 1 um, and the clamp's gate bar is reached from below.
+
+Resistors missing from the extraction
+   Magic writes rppd without EXTBlock (111/0), so LVS found no resistor. scripts/layout.sh adds EXTBlock over each resistor's body and heads, grown by 0.18 um (scripts/extblock.py, tested in tests/test_extblock.py).
+
+Two landings on one bus
+   The row's drains and the cascodes' sources met the x bus at the same height, 0.08 um apart (M2.b). They land 0.8 um apart across the 1.2 um bus.
 
 LO buffer
 ---------
