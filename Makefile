@@ -27,7 +27,7 @@ build/spice/%.spice: xschem/%.sch scripts/netlist.sh
 # draw each cell from its Magic script
 layouts: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl scripts/layout.sh
+build/gds/%.gds: layout/%.tcl scripts/layout.sh scripts/extblock.py
 	scripts/layout.sh $*
 
 # build the Python environment of the benches and tests
