@@ -81,11 +81,11 @@ foreach code 0 1 2 3 4 5 6 7
 
   alter itest_g acmag = 1
   alter itest_d acmag = 0
-  ac lin 481 1.8g 3.0g
+  ac lin 161 2.0g 2.8g
   set gate_plot = $curplot
   alter itest_g acmag = 0
   alter itest_d acmag = 1
-  ac lin 481 1.8g 3.0g
+  ac lin 161 2.0g 2.8g
   let z11 = {{$gate_plot}}.v(tank_g)
   let z21 = {{$gate_plot}}.v(tank_d)
   let z12 = v(tank_g)
@@ -201,6 +201,7 @@ def main():
         "gds_us", "ft_ghz", "vgs_mv", "inversion")}
     found |= {name: value for name, value in values.items() if name.startswith(("f_crit_mhz_code", "gmcrit_ms_code"))}
     found |= core_design.design(values)
+    found["f_crit_error_pct"] = abs(found["f_crit_mhz"] - 2400.0) / 24.0
     found["fingers"] = len(fingers)
     found["wire_scale"] = scale
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

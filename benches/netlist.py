@@ -65,7 +65,9 @@ def find_devices(subcircuits, top, path, nets, model, gate, channel):
     outer = dict(zip(ports, nets))
     found = []
     for name, nodes, master in instances:
-        mapped = [outer.get(node, f"{path}.{node}") for node in nodes]
+        # With wire resistance, Magic names the pieces of a net NET__something; they are one net here.
+        bases = [node.split("__")[0] if "__" in node.strip("_") else node for node in nodes]
+        mapped = [outer.get(node, outer.get(base, f"{path}.{base}")) for node, base in zip(nodes, bases)]
         if master == model:
             if len(mapped) != 4:
                 raise NetlistError(f"{path}.{name} of {model} has {len(mapped)} nodes, not 4")

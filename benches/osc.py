@@ -17,25 +17,25 @@ CODES = range(8)
 # Frequencies are read from trapezoidal integration at 4 ps at most, which reads 2.4 GHz about 0.03 % low.
 # OSC_STEP_PS may shorten the step for a convergence check outside CI; the point budget scales with it.
 STEP = 4e-12
-POINT_LIMIT = 150_000
+POINT_LIMIT = 30_000
 EDGE = 100e-12
 DRIVE_OHMS = 1e3
 LOAD_FARADS = 100e-15
 
-# sweep timeline
+# The bank code is chosen from the small-signal network on the same netlist, since with the tank lines'
+# resistance a transient costs about 24 ms a time point and a transient sweep of eight codes would take an hour.
+AC_POINTS = 161
+AC_BAND = (2.0e9, 2.8e9)
+
+# transient at the chosen code
 ENABLE_AT = 2e-9
-SWEEP_START = 100e-9
-CODE_TIME = 20e-9
-MEASURE_TIME = 10e-9
+FINAL = (40e-9, 55e-9)
+LOW_RAMP = (55e-9, 56e-9)
+LOW_MEASURE = (66e-9, 76e-9)
+HIGH_RAMP = (76e-9, 78e-9)
+HIGH_MEASURE = (88e-9, 98e-9)
+SETTLED_PCT = 3.0
 
-# restart timeline
-FINAL = (160e-9, 190e-9)
-LOW_RAMP = (190e-9, 192e-9)
-LOW_MEASURE = (210e-9, 225e-9)
-HIGH_RAMP = (225e-9, 229e-9)
-HIGH_MEASURE = (245e-9, 260e-9)
-
-BIAS_TOLERANCE = 1e-4
 PROBES = ["v(tank_g)", "v(tank_d)", "v(osc_en)", "v(lo)", "i(vsupply)"]
 
 
@@ -48,7 +48,10 @@ def environment():
 
 
 def logic(name, steps):
-    """A logic waveform of 0 and 1 with real edges, as PWL points (time, level) from level changes."""
+    """A logic waveform of 0 and 1 with real edges, as PWL points (time, level) from level changes, or with no
+    steps a steady source at 0 that alter can set."""
+    if steps is None:
+        return f"v{name}_logic {name}_logic 0 dc 0"
     points = [(0.0, steps[0][1])]
     for time, level in steps[1:]:
         points += [(time, points[-1][1]), (time + EDGE, level)]
@@ -64,9 +67,10 @@ def driver(name, steps):
     ])
 
 
-def deck(told, title, supply, bank_steps, osc_steps, stop, table):
+def circuit(told, title, supply, bank_steps, osc_steps):
+    """The bench around pavpierce, up to its control section; with no bank_steps the bank's levels are steady."""
     dac = [(NOMINAL_DAC >> bit) & 1 for bit in range(4)]
-    lines = [
+    return [
         f"* {title} at {told['corner']}",
         f".include {told['header']}",
         f".include {told['netlist']}",
@@ -89,8 +93,69 @@ def deck(told, title, supply, bank_steps, osc_steps, stop, table):
         driver("bias_en", [(0.0, 1)]),
         driver("osc_en", osc_steps),
         *(driver(f"dac{bit}", [(0.0, dac[bit])]) for bit in range(4)),
-        *(driver(f"bank{bit}", [(time, (code >> bit) & 1) for time, code in bank_steps]) for bit in range(3)),
+        *(driver(f"bank{bit}", [(time, (code >> bit) & 1) for time, code in bank_steps]) if bank_steps else
+          driver(f"bank{bit}", None) for bit in range(3)),
         "",
+    ]
+
+
+def small_signal_deck(told):
+    """Each bank code's small-signal oscillation: Y of the tank with M1's gm taken out, and where det(Y) = 0."""
+    lines = circuit(told, "small-signal frequency per bank code", [(0.0, told["vdd"])], None, [(0.0, 1)])
+    lines += [
+        "* test currents for the tank's two-port",
+        "itest_g 0 tank_g dc 0 ac 1",
+        "itest_d 0 tank_d dc 0 ac 0",
+        "",
+        ".control",
+    ]
+    for code in CODES:
+        lines += [f"alter vbank{bit}_logic dc = {(code >> bit) & 1}" for bit in range(3)]
+        lines += [
+            "op",
+            "alter itest_g acmag = 1",
+            "alter itest_d acmag = 0",
+            f"ac lin {AC_POINTS} {AC_BAND[0]:g} {AC_BAND[1]:g}",
+            "set gate_plot = $curplot",
+            "alter itest_g acmag = 0",
+            "alter itest_d acmag = 1",
+            f"ac lin {AC_POINTS} {AC_BAND[0]:g} {AC_BAND[1]:g}",
+            "let z11 = {$gate_plot}.v(tank_g)",
+            "let z21 = {$gate_plot}.v(tank_d)",
+            "let zdet = z11 * v(tank_d) - v(tank_g) * z21",
+            "let y11 = v(tank_d) / zdet",
+            "let y12 = -v(tank_g) / zdet",
+            "let y22 = z11 / zdet",
+            "let needed_im = imag((y11 * y22 - y12 * y12) / y12)",
+            "meas ac f_small when needed_im=0 cross=1",
+            f'echo "f_small_code{code} = $&f_small"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def small_signal(told):
+    """{code: frequency in Hz} of the small-signal oscillation at every bank code."""
+    folder = Path(told["dir"])
+    path = folder / "small_signal.sp"
+    path.write_text(small_signal_deck(told))
+    print(f"osc: small-signal frequencies at {told['corner']}", file=sys.stderr)
+    values = spice_run.read_values(spice_run.run(path, folder / "small_signal.log"))
+    return {code: spice_run.need(values, f"f_small_code{code}", "small_signal") for code in CODES}
+
+
+def transient(told, code, push):
+    """Start from the settled bias at one code, then move the supply between its limits."""
+    supply = [(0.0, told["vdd"])]
+    stop = FINAL[1]
+    if push:
+        supply += [(LOW_RAMP[0], told["vdd"]), (LOW_RAMP[1], told["vdd_lo"]), (HIGH_RAMP[0], told["vdd_lo"]), (HIGH_RAMP[1], told["vdd_hi"])]
+        stop = HIGH_MEASURE[1]
+    folder = Path(told["dir"])
+    table = folder / "transient.txt"
+    table.unlink(missing_ok=True)
+    lines = circuit(told, "oscillator start-up and supply steps", supply, [(0.0, code)], [(0.0, 0), (ENABLE_AT, 1)])
+    lines += [
         ".control",
         "op",
         "let op_tank_d = v(tank_d)",
@@ -101,50 +166,17 @@ def deck(told, title, supply, bank_steps, osc_steps, stop, table):
         f"tran {told['step']:g} {stop:g} 0 {told['step']:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} " + " ".join(PROBES),
+        f"wrdata {table.name} " + " ".join(PROBES),
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines)
-
-
-def simulate(told, name, **parts):
-    folder = Path(told["dir"])
-    table = folder / f"{name}.txt"
-    table.unlink(missing_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck(told, name, table=table.name, **parts))
-    print(f"osc: running {name} at {told['corner']}", file=sys.stderr)
-    text = spice_run.run(path, folder / f"{name}.log")
-    values = spice_run.read_values(text)
-    bias = (spice_run.need(values, "op_tank_d", name), spice_run.need(values, "op_idd", name))
+    path = folder / "transient.sp"
+    path.write_text("\n".join(lines))
+    print(f"osc: transient at bank code {code} at {told['corner']}", file=sys.stderr)
+    values = spice_run.read_values(spice_run.run(path, folder / "transient.log"))
+    bias = (spice_run.need(values, "op_tank_d", "transient"), spice_run.need(values, "op_idd", "transient"))
     return bias, spice_run.read_table(table, PROBES)
-
-
-def sweep(told):
-    """Run every bank code in one transient, and return each code's frequency."""
-    steps = [(0.0, 0)] + [(SWEEP_START + code * CODE_TIME, code) for code in CODES if code]
-    stop = SWEEP_START + len(CODES) * CODE_TIME
-    bias, data = simulate(told, "sweep", supply=[(0.0, told["vdd"])], bank_steps=steps,
-                          osc_steps=[(0.0, 0), (ENABLE_AT, 1)], stop=stop)
-    found = {}
-    for code in CODES:
-        end = SWEEP_START + (code + 1) * CODE_TIME - 0.5e-9
-        found[code] = waveform.frequency(data["time"], data["v(tank_g)"], end - MEASURE_TIME, end)
-    return bias, found, len(data["time"])
-
-
-def restart(told, code, push):
-    """Start from the settled bias at one code, then move the supply between its limits."""
-    supply = [(0.0, told["vdd"])]
-    stop = FINAL[1]
-    if push:
-        supply += [(LOW_RAMP[0], told["vdd"]), (LOW_RAMP[1], told["vdd_lo"]), (HIGH_RAMP[0], told["vdd_lo"]), (HIGH_RAMP[1], told["vdd_hi"])]
-        stop = HIGH_MEASURE[1]
-    bias, data = simulate(told, "restart", supply=supply, bank_steps=[(0.0, code)],
-                          osc_steps=[(0.0, 0), (ENABLE_AT, 1)], stop=stop)
-    return bias, data
 
 
 def figures(told, code, data, push):
@@ -159,6 +191,12 @@ def figures(told, code, data, push):
 
     amplitude = waveform.amplitude(time, gate, *FINAL, period)
     found["amp_gate_mv"] = amplitude * 1e3
+    middle = (FINAL[0] + FINAL[1]) / 2
+    early = waveform.amplitude(time, gate, FINAL[0], middle, period)
+    late = waveform.amplitude(time, gate, middle, FINAL[1], period)
+    found["amp_drift_pct"] = 100 * (late - early) / late
+    if abs(found["amp_drift_pct"]) > SETTLED_PCT:
+        raise waveform.MeasureError(f"the amplitude still moves by {found['amp_drift_pct']:.1f} % across its window")
     found["amp_drain_mv"] = waveform.amplitude(time, data["v(tank_d)"], *FINAL, period) * 1e3
 
     edges = waveform.crossings(time, data["v(osc_en)"], told["vdd"] / 2, "rise")
@@ -194,22 +232,19 @@ def main():
     scale = spice_run.wire_scale(told)
     push = not told["seed"]
 
-    bias, frequencies, points = sweep(told)
+    frequencies = small_signal(told)
     code, _ = waveform.nearest(frequencies, TARGET_HZ)
-    again, data = restart(told, code, push)
-    # The runs start at different bank codes, whose leakage moves the bias by parts per million; a
-    # different mismatch draw would move it by about a percent.
-    if any(abs(first - second) > BIAS_TOLERANCE * abs(first) for first, second in zip(bias, again)):
-        raise spice_run.SimulationError(f"the two runs settled to different biases, {bias} and {again}")
-    points += len(data["time"])
+    bias, data = transient(told, code, push)
+    points = len(data["time"])
     limit = POINT_LIMIT * STEP / told["step"]
     if points > limit:
-        raise spice_run.SimulationError(f"the runs took {points} time points, over the bench's {limit:.0f}")
+        raise spice_run.SimulationError(f"the run took {points} time points, over the bench's {limit:.0f}")
 
     found = figures(told, code, data, push)
+    found["f0_small_signal_pct"] = waveform.offset_pct(found["f0_mhz"] * 1e6, frequencies[code])
     found["range_top_pct"], found["range_bottom_pct"] = waveform.range_margins(frequencies, TARGET_HZ)
     for number, frequency in frequencies.items():
-        found[f"sweep_code{number}_mhz"] = frequency / 1e6
+        found[f"f_small_code{number}_mhz"] = frequency / 1e6
     found["op_tank_d_mv"] = bias[0] * 1e3
     found["op_idd_ma"] = bias[1] * 1e3
     found["wire_scale"] = scale

@@ -426,6 +426,6 @@ foreach {net name} {dac3 dac[3] dac2 dac[2] dac1 dac[1] dac0 dac[0] bias_en bias
 }
 pin vdd m6 -30.0 0.0 30.0 2.5
 
-save bias_dac
+writeall force
 gds write bias_dac
 quit -noprompt

@@ -78,8 +78,9 @@ foreach {name x} $bank_pins {
     rect m4 [expr {$column - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
     rect via3 [expr {$column - 0.2}] [expr {$track - 0.2}] [expr {$column + 0.2}] [expr {$track + 0.2}]
     if {$name eq "bank_vdd"} {
-        rect m3 [expr {$column - 0.25}] [expr {$bottom + 2.5}] [expr {$column + 0.25}] [expr {$track + 0.25}]
-        stack {via3 via4 via5} [expr {$column - 0.25}] [expr {$bottom + 2.5}] [expr {$column + 0.25}] [expr {$bottom + 4.5}]
+        rect m3 [expr {$column - 0.25}] [expr {$bottom + 2.0}] [expr {$column + 0.25}] [expr {$track + 0.25}]
+        rect m3 [expr {$column - 2.0}] [expr {$bottom + 2.0}] [expr {$column + 0.25}] [expr {$bottom + 4.5}]
+        stack {via3 via4 via5} [expr {$column - 1.9}] [expr {$bottom + 2.5}] [expr {$column + 0.1}] [expr {$bottom + 4.0}]
     } else {
         pin $name m3 [expr {$column - 0.25}] $bottom [expr {$column + 0.25}] [expr {$track + 0.25}]
     }
@@ -87,7 +88,7 @@ foreach {name x} $bank_pins {
 }
 
 # vdd bar below the DAC, joined to the DAC's own and to the bank's column
-rect m6 [expr {-$edge - 5.5}] [expr {$bottom + 1.5}] 30.0 [expr {$bottom + 4.5}]
+rect m6 [expr {-$edge - 7.0}] [expr {$bottom + 1.5}] 30.0 [expr {$bottom + 4.5}]
 rect m6 -30.0 [expr {$bottom + 1.5}] 30.0 [expr {$dy0 + 2.5}]
 pin vdd m6 -30.0 [expr {$bottom + 1.5}] 30.0 [expr {$bottom + 4.5}]
 

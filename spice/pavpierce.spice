@@ -6,18 +6,9 @@
 xosc tank_g tank_d iref bias_en osc_en dac[3] dac[2] dac[1] dac[0] bank[2] bank[1] bank[0] vdd vss osc_core
 xbuffer tank_d osc_en lo vdd vss lo_buffer
 
-* wire loads at the ports of bias_dac
-xcw_dac_out tank_d vss cparasitic c=5f
-xcw_dac_iref iref vss cparasitic c=5f
-
 * wire loads at the ports of lo_buffer
 xcw_buffer_in tank_d vss cparasitic c=3f
 xcw_buffer_lo lo vss cparasitic c=5f
-
-* wire loads between the leaves of osc_core
-xcw_tank_g tank_g vss cparasitic c=15f
-xcw_tank_d tank_d vss cparasitic c=20f
-xcw_tank_gd tank_g tank_d cparasitic c=2f
 
 * line from osc_core's tank_d to the buffer
 xcw_buffer_line tank_d vss cparasitic c=5f

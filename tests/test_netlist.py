@@ -58,3 +58,16 @@ def test_bad_netlists_fail(tmp_path):
     subcircuits = netlist.read_subcircuits(write(tmp_path, CORE))
     with pytest.raises(netlist.NetlistError):
         netlist.find_devices(subcircuits, "top", "xdut", ["g", "d", "0"], "sg13_lv_nmos", "g", ["d", "0"])
+
+
+def test_pieces_of_a_net_count_as_the_net(tmp_path):
+    print("netlist: fingers on the pieces of nets extracted with wire resistance")
+    pieces = """.subckt core tank_g tank_d vss
+X0 vss__label2xt1 tank_g__label0xt3 tank_d__label1xt2 vss__label2xt0 sg13_lv_nmos w=10u l=0.13u
+X1 inner__n4 tank_g__label0xt5 vss__label2xt1 vss sg13_lv_nmos w=10u l=0.13u
+Rw0 tank_g tank_g__label0xt3 0.1
+.ends
+"""
+    subcircuits = netlist.read_subcircuits(write(tmp_path, TOP, pieces))
+    found = netlist.find_devices(subcircuits, "top", "xdut", ["g", "d", "0"], "sg13_lv_nmos", "g", ["d", "0"])
+    assert found == ["xdut.xcore.x0"]

@@ -77,3 +77,19 @@ def test_bench_fails_outside_signoff(tmp_path):
     done = subprocess.run([sys.executable, str(bench)], env=environment, cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
     assert "f0_mhz" not in done.stdout
+
+
+def test_figures_refuse_an_unsettled_amplitude():
+    print("osc figures: an amplitude still growing across its window")
+    with pytest.raises(waveform.MeasureError):
+        osc.figures(TOLD, 3, synthetic(2.41e9, 2.41e9, 2.41e9, tau=25e-9), push=True)
+
+
+def test_small_signal_deck_sets_every_code():
+    print("osc: the small-signal deck steps the bank through all eight codes")
+    told = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    text = osc.small_signal_deck(told)
+    for code in range(8):
+        assert f'echo "f_small_code{code} = $&f_small"' in text
+        assert f"alter vbank2_logic dc = {code >> 2}" in text
+    assert "vbank0_logic bank0_logic 0 dc 0" in text
