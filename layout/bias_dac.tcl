@@ -390,6 +390,10 @@ rect m3 [expr {$column(vss) - 0.15}] [expr {$ydd - 0.3}] [expr {$column(vss) + 0
 land vss $ydd
 hwire m2 $ydd $column(vss) [expr {$xdd + 24.6}] 0.2
 via via1 [expr {$xdd + 24.37}] $ydd
+# a substrate tie beyond the dummy's source end, on the ring's Metal1
+rect psubdiff [expr {$xdd + 25.0}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
+rect psubdiffcont [expr {$xdd + 25.07}] [expr {$ydd - 1.13}] [expr {$xdd + 26.13}] [expr {$ydd + 1.13}]
+rect m1 [expr {$xdd + 23.9}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
 set xleft [expr {$xdd - 21.3}]
 foreach k {1 3} {
     set y [expr {$ydd + ($k - 2) * 0.51}]
