@@ -67,16 +67,17 @@ rect m7 [expr {$edge - 8.0}] [expr {$dy1 - 6.0}] [expr {$edge - 0.1}] $by0
 rect m7 -11 [expr {$dy1 - 6.0}] 11 $cy1
 
 # bank pins down through the gap and along the left edge to the bottom
-# Each pin takes its own track in the gap and its own column outside the cell's left edge, so nothing crosses.
+# Each pin takes its own Metal2 track in the gap and its own Metal3 column outside the cell's left edge, so nothing crosses.
+set track_pitch 1.0
 set bank_pins [list bank\[0\] -54.25 bank\[1\] -50.85 bank\[2\] -47.45 bank_vdd -43.5]
 set k 0
 foreach {name x} $bank_pins {
-    set track [expr {$by0 - 1.0 - $k}]
+    set track [expr {$by0 - 1.0 - $k * $track_pitch}]
     set column [expr {-$edge - 1.5 - $k}]
     rect m3 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$by0 + 0.5}]
-    rect via3 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
-    rect m4 [expr {$column - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
-    rect via3 [expr {$column - 0.2}] [expr {$track - 0.2}] [expr {$column + 0.2}] [expr {$track + 0.2}]
+    rect via2 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+    rect m2 [expr {$column - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
+    rect via2 [expr {$column - 0.2}] [expr {$track - 0.2}] [expr {$column + 0.2}] [expr {$track + 0.2}]
     if {$name eq "bank_vdd"} {
         rect m3 [expr {$column - 0.25}] [expr {$bottom + 2.0}] [expr {$column + 0.25}] [expr {$track + 0.25}]
         rect m3 [expr {$column - 2.0}] [expr {$bottom + 2.0}] [expr {$column + 0.25}] [expr {$bottom + 4.5}]
