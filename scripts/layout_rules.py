@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Substrate-tie reach of N+ active (LU.b)
+# Substrate-tie reach of N+ active (LU.b) and wide-line spacing
 
 import math
 import sys
@@ -16,6 +16,21 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
+
+# wide-line spacing as the specification states it: (layer, name, wider than, run above, least space) in um
+WIDE_RULES = [
+    ((8, 0), "Metal1", 0.30, 1.0, 0.22),
+    ((10, 0), "Metal2", 0.39, 1.0, 0.24),
+    ((30, 0), "Metal3", 0.39, 1.0, 0.24),
+    ((50, 0), "Metal4", 0.39, 1.0, 0.24),
+    ((67, 0), "Metal5", 0.39, 1.0, 0.24),
+    ((8, 0), "Metal1", 10.0, 10.0, 0.60),
+    ((10, 0), "Metal2", 10.0, 10.0, 0.60),
+    ((30, 0), "Metal3", 10.0, 10.0, 0.60),
+    ((50, 0), "Metal4", 10.0, 10.0, 0.60),
+    ((67, 0), "Metal5", 10.0, 10.0, 0.60),
+    ((134, 0), "TopMetal2", 5.0, 50.0, 5.0),
+]
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 CIRCLE_VERTICES = 128
@@ -112,8 +127,36 @@ def reach(nplus, ties, dbu):
     return high * dbu, (left.x * dbu, left.y * dbu)
 
 
+def wide_spacing(layout, cell):
+    """[(layer name, rule, where)] of every gap below the least space beside a wide line.
+
+    The gaps are found by a space check of the whole layer, so that a shape between two lines shields
+    them as in the kit's rules, and a gap counts where one of its two edges lies on a part of a line
+    that is wider than the rule's width."""
+    found = []
+    for layer, name, width, run, space in WIDE_RULES:
+        region = shapes(layout, cell, layer)
+        if region.is_empty():
+            continue
+        half = round(width / 2 / layout.dbu)
+        wide = region.sized(-half).sized(half) & region
+        if wide.is_empty():
+            continue
+        wide_edges = wide.edges()
+        pairs = region.space_check(round(space / layout.dbu), min_projection=round(run / layout.dbu) + 1)
+        for pair in pairs.each():
+            if any(not (db.Edges([edge]) & wide_edges).is_empty() for edge in (pair.first, pair.second)):
+                box = pair.bbox()
+                found.append((name, f"{space:g} um beside lines wider than {width:g} um over {run:g} um",
+                              (box.center().x * layout.dbu, box.center().y * layout.dbu)))
+    return found
+
+
 def measure(path):
     layout, cell = read_cell(path)
+    gaps = wide_spacing(layout, cell)
+    for name, rule, where in gaps[:5]:
+        print(f"{cell.name}: {name} gap under {rule} at ({where[0]:.2f}, {where[1]:.2f}) um", flush=True)
     nplus, ties = nplus_and_ties(layout, cell)
     print(f"{cell.name}: {nplus.count()} N+ areas, {ties.count()} substrate ties", flush=True)
     distance, where = reach(nplus, ties, layout.dbu)
@@ -121,20 +164,22 @@ def measure(path):
         print(f"{cell.name}: no N+ active outside NWell", flush=True)
     else:
         print(f"{cell.name}: farthest N+ near ({where[0]:.2f}, {where[1]:.2f}) um", flush=True)
-    return cell.name, distance
+    return cell.name, distance, len(gaps)
 
 
 def main(paths):
     if not paths:
         raise LayoutError("no GDS file given")
-    found = {}
+    found, gaps = {}, {}
     for path in paths:
-        name, distance = measure(path)
+        name, distance, count = measure(path)
         if name in found:
             raise LayoutError(f"cell {name} is given twice")
-        found[name] = distance
+        found[name], gaps[name] = distance, count
         print(f"lu_b_reach_{name}_um = {distance:.3f}", flush=True)
+        print(f"wide_metal_gaps_{name} = {count}", flush=True)
     print(f"lu_b_reach_um = {max(found.values()):.3f}")
+    print(f"wide_metal_gaps = {sum(gaps.values())}")
     print(f"cpu_s = {time.process_time():.3f}")
 
 

@@ -150,3 +150,44 @@ def test_one_bad_file_fails_the_run(tmp_path):
 def test_no_file_fails():
     print("failure: no file given")
     failure(run())
+
+
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+TOPMETAL2 = (134, 0)
+
+
+def pair(layer, first, second, space, run, x=0.0):
+    """Two lines of the given widths, space apart, side by side over run um, with a tied strip of N+ for the reach."""
+    return [(layer, x, 0.0, x + run, first), (layer, x, first + space, x + run, first + space + second)]
+
+
+def gaps(tmp_path, name, shapes):
+    return figures(run(write_cell(tmp_path, name, shapes + strip(["left", "right"]))))["wide_metal_gaps"]
+
+
+def test_two_wide_metal2_lines_too_close(tmp_path):
+    print("wide metal: two 0.5 um Metal2 lines 0.22 um apart over 10 um, and the same at 0.24 um")
+    assert gaps(tmp_path, "wide_close", pair(METAL2, 0.5, 0.5, 0.22, 10.0, x=50)) == 1
+    assert gaps(tmp_path, "wide_apart", pair(METAL2, 0.5, 0.5, 0.24, 10.0, x=50)) == 0
+
+
+def test_wide_beside_narrow_in_both_orders(tmp_path):
+    print("wide metal: a 2 um and a 0.3 um Metal3 line 0.22 um apart, either one below")
+    assert gaps(tmp_path, "wide_below", pair(METAL3, 2.0, 0.3, 0.22, 10.0, x=50)) == 1
+    assert gaps(tmp_path, "wide_above", pair(METAL3, 0.3, 2.0, 0.22, 10.0, x=50)) == 1
+
+
+def test_narrow_lines_and_short_runs_pass(tmp_path):
+    print("wide metal: two 0.3 um Metal2 lines at 0.22 um, and two wide ones side by side over only 0.9 um")
+    assert gaps(tmp_path, "narrow", pair(METAL2, 0.3, 0.3, 0.22, 10.0, x=50)) == 0
+    assert gaps(tmp_path, "short", pair(METAL2, 0.5, 0.5, 0.22, 0.9, x=50)) == 0
+
+
+def test_metal1_and_the_larger_rules(tmp_path):
+    print("wide metal: Metal1 at 0.21 um, 11 um Metal2 at 0.5 um, TopMetal2 at 4.9 um over 51 and 49 um")
+    assert gaps(tmp_path, "metal1", pair(METAL1, 0.35, 0.35, 0.21, 5.0, x=50)) == 1
+    assert gaps(tmp_path, "very_wide", pair(METAL2, 11.0, 11.0, 0.5, 11.0, x=50)) == 1
+    assert gaps(tmp_path, "top_long", pair(TOPMETAL2, 6.0, 6.0, 4.9, 51.0, x=50)) == 1
+    assert gaps(tmp_path, "top_short", pair(TOPMETAL2, 6.0, 6.0, 4.9, 49.0, x=50)) == 0
