@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives a failure met while designing pavpierce, its cause and the fix. Every figure is from the schematic. Where no bench is named, it came from a trial run of the block alone, outside the project's benches, on the design of that moment.
+Each entry gives a failure met while designing pavpierce, its cause and the fix. Figures are from the schematic unless the section says they come from drawn, extracted cells. Where no bench is named, a figure came from a trial run of the block alone, outside the project's benches, on the design of that moment.
 
 Cap bank
 --------
@@ -34,6 +34,35 @@ Extracted step below the schematic's
 
 Resistance extraction of the bank
    With parasitics = "rc", Magic put resistors of 0.6 to 3 kohm into the switch nodes and the bank's least Q fell to 10.7 at tt, far more than the metal can explain. The bank is extracted with capacitance only, so its Q leaves out the resistance of the switch strips. A hand estimate of the Metal1 strips (0.11 ohm per square, each tapped at one end) adds about 1.6 ohm to the 2.4 ohm that unit 2 shows at code 4, which would bring that code's Q from 121 to about 72.
+
+Pierce core and osc_core layout
+-------------------------------
+
+These figures are from the drawn cells, extracted by signoff, at tt unless named.
+
+C1 and C2 too large for one MIM
+   The kit's MIM generator stops at 30 um a side, and C1 (37 um square) was one device. C1 and C2 became 2 x 2 arrays, and the schematic holds four instances each. The split also lowers each capacitor's series resistance, which the kit's model fixes at 55 mohm a device.
+
+Tank loop resistance of the first Pierce core layout
+   The first layout fed each array's Metal5 bottom plate from one edge and returned vss between C1 and C2 over a narrow TopMetal1 band. Extracted with resistance, the loop from the tank ports through C1, C2 and the vss return held about 0.36 ohm against the 0.15 ohm budget. The bottom plates are now fed from TopMetal1 strips above, between and below the two rows of MIMs, joined by TopMetal2 over the whole array, and the top plates (vss) run straight into a TopMetal1 plate over the centre. The loop is 0.13 ohm (0.048 ohm to each array and 0.028 ohm across the vss return, with each array's plates taken together).
+
+TopMetal1 and TopMetal2 wider than 30 um
+   A vss plate 35 um wide and tank plates 44 um wide broke the slit rule (Slt.c). The vss plate is 29.8 um wide, and each tank plate has a 3 um slot, shorter than the 50 um run at which TopMetal2's wide spacing would apply.
+
+TopMetal1 beside the MIM
+   TopMetal1 leaving a MIM across its edge near a corner broke MIM.e (0.6 um from the MIM). The joins between top plates stay 0.6 um clear of the corners.
+
+TopVia2 missing from the tank strips
+   A 1.4 um contact area is too small for Magic to place a TopVia2, so the tank ports were not joined to the plates and LVS failed. The strips grew to 3 um.
+
+Leaf views unreadable by osc_core
+   Saving only the top cell left the generated devices without views, so osc_core could not read its leaves. Every script now writes all its cells.
+
+Extraction moved the range down
+   With pierce_core and cap_bank drawn, code 0 fell to 2302 MHz at the slow corners (small-signal, core_op), 4.3 % below its target, and the bank's span (7.4 % at ff_cold) fell short of the corner spread (8.1 %). The bank's capacitors grew by 10 % in area and C1 and C2 shrank by 12 %.
+
+Wide-line spacing missed by the kit's deck
+   Two 0.5 um Metal2 lines 0.22 um apart over 10 um passed drc, and so did two 2 um lines. The kit's M2.e flags a wide line beside a narrow one but not two wide lines (run_drc.py --table=metaln on a test cell). The project's layout_rules measures the wide-line spacing as the specification states it, and the kit's miss is listed in signoff/pending.
 
 Bias DAC
 --------
@@ -124,6 +153,12 @@ Duty cycle at ss_cold
 
 Benches
 -------
+
+Oscillator run too slow on the extracted core
+   With osc_core extracted with wire resistance (2201 resistors and 200 MOS), a time point cost 24 ms, against 3.2 ms with capacitance only, because factoring the matrix dominates (27 of 37 s in a 6 ns trial). The osc bench's transient sweep of all eight codes would have taken about 50 minutes a run. The bench now takes each code's frequency from the small-signal network on the same netlist and runs one transient at the chosen code, 98 ns long, which took 12 minutes at tt. ngspice's KLU solver was slower still, and a smaller pivot tolerance did not help.
+
+Core bench operating point at ss_cold
+   The core fed by an ideal current through its coil gave a gate voltage of 6e12 V at ss_cold, since the operating point failed without a message. The deck now sets a node guess and reports no figure from an operating point outside 0.1 to 1 V.
 
 ngspice vectors are local to their plot
    A loop in core_op kept its counters in vectors, which vanish when op or ac opens a new plot. The counters and results are kept in control variables.
