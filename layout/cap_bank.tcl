@@ -9,6 +9,13 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# rectangle on the side of the axis given by side (-1 or 1), from distances x0 to x1 off the axis
+proc xrect {side layer x0 y0 x1 y1} {
+    set xa [expr {$side * $x0}]
+    set xb [expr {$side * $x1}]
+    rect $layer [expr {min($xa, $xb)}] $y0 [expr {max($xa, $xb)}] $y1
+}
+
 proc stack {layers x0 y0 x1 y1} {
     foreach layer $layers {
         rect $layer $x0 $y0 $x1 $y1
@@ -62,8 +69,11 @@ set pitch 0.51
 
 # edges of the switch's rings beyond its outer strip centres, as the generator draws them here
 set gate_edge 0.91
-set guard_mid 1.73
 set tie_edge 1.88
+
+# and beyond the ends of its fingers
+set end_mid 0.59
+set end_edge 0.74
 
 # centre-to-centre span of an 80 um rppd's contact heads
 set heads 80.48
@@ -116,9 +126,13 @@ vss_tap 0 1.5
 # units, LSB at the bottom
 # Unit 0's capacitors stand further out, so that its 80 um pull resistors fit inside the cell.
 set capw {9.19 12.93 18.24}
-set fingers {3 5 9}
-set finger_w {21.33 25.6 28.44}
-set gap {2.6 1.1 1.1}
+set fingers {9 13 17}
+set finger_w {7.11 9.85 15.06}
+# inner edges of the bottom plates off the axis
+set plate_in {13.265 13.9 15.32}
+set bar_widths {1.25 2.07 2.89}
+set bar_gap 0.6
+set collector_widths {3.0 6.0 10.0}
 set y0 6.2
 for {set k 0} {$k < 3} {incr k} {
     set ng [lindex $fingers $k]
@@ -135,49 +149,90 @@ for {set k 0} {$k < 3} {incr k} {
     set row [expr {$y0 + 5.0}]
     set line_y [expr {$row + 0.5}]
     set pull_y [expr {$line_y + 0.75}]
-    set half [expr {$pitch * $ng / 2.0}]
-    set ys [expr {$pull_y + 0.995 + $half + $tie_edge}]
+    set across [expr {$pitch * $ng / 2.0}]
+    set ring [expr {$across + $tie_edge}]
+    set strip_end [expr {$wf / 2.0 - 0.07}]
+    set ys [expr {$pull_y + 0.995 + $wf / 2.0 + $end_edge}]
 
-    # switch on the axis, fingers along x, a on the even strips and b on the odd ones
-    # The strips stay on Metal1 alone and are joined only at their ends, because Metal2 over every strip
-    # nearly doubles the capacitance between a and b, which shrinks the step. The gate ring stands
-    # 0.6 um off the outer strips for the same reason.
-    place ms$k sg13g2::sg13_lv_nmos 0 $ys 90 w $wf l 0.13 nf $ng guard 1 gate_ring 1 \
-        conn_gates 1 viasrc 0 viadrn 0 viagate 0 metal_spacing 0.6 set_x_to_guard 0.9
-    set bar [expr {$wf / 2.0 - 0.27}]
-    foreach side {-1 1} first {0 1} {
-        set xb [expr {$side * $bar}]
-        for {set j $first} {$j <= $ng} {incr j 2} {
-            set ystrip [expr {$ys + ($j - $ng / 2.0) * $pitch}]
-            rect via1 [expr {$xb - 0.1}] [expr {$ystrip - 0.1}] [expr {$xb + 0.1}] [expr {$ystrip + 0.1}]
-        }
-        set ytop [expr {$ys + ($ng - 1 + $first - $ng / 2.0) * $pitch + 0.15}]
-        rect m2 [expr {$xb - 0.2}] [expr {$pull_y - 0.15}] [expr {$xb + 0.2}] $ytop
-        stack {via2 via3 via4} [expr {$xb - 0.2}] [expr {$ys - 0.5}] [expr {$xb + 0.2}] [expr {$ys + 0.5}]
+    # switch on the axis, fingers along y, a on the even strips and b on the odd ones
+    # Metal2 along the strips would nearly double the capacitance between a and b, which shrinks the
+    # step, so each strip is contacted only near its two ends, by bars across the fingers: a's at the
+    # ends and b's just inside them. The gate ring stands 0.6 um off the outer strips for the same
+    # reason. The strips are drawn 0.16 um wide (metal_surround 0), which takes a sixth off the
+    # capacitance between a and b, and are widened to 0.26 um only at their ends and under their own
+    # bars, where the contacts and vias need the enclosure.
+    place ms$k sg13g2::sg13_lv_nmos 0 $ys 0 w $wf l 0.13 nf $ng guard 1 gate_ring 1 \
+        conn_gates 1 viasrc 0 viadrn 0 viagate 0 metal_spacing 0.6 set_x_to_guard 0.9 metal_surround 0
+    set bar_w [lindex $bar_widths $k]
+    set inner_bar [expr {$strip_end - $bar_w - $bar_gap}]
+    set reach [expr {$across + 0.25}]
+
+    # strip ends at full width
+    for {set j 0} {$j <= $ng} {incr j} {
+        set xs [expr {($j - $ng / 2.0) * $pitch}]
+        rect m1 [expr {$xs - 0.13}] [expr {$ys - $strip_end}] [expr {$xs + 0.13}] [expr {$ys - $strip_end + 0.3}]
+        rect m1 [expr {$xs - 0.13}] [expr {$ys + $strip_end - 0.3}] [expr {$xs + 0.13}] [expr {$ys + $strip_end}]
     }
 
-    # gate ring contacted at the middle of its lower side
-    set gate_y [expr {$ys - $half - $gate_edge}]
-    rect m1 -0.4 [expr {$gate_y - 0.3}] 0.4 [expr {$gate_y + 0.16}]
-    rect via1 -0.1 [expr {$gate_y - 0.2}] 0.1 [expr {$gate_y}]
-    rect m2 -0.4 [expr {$gate_y - 0.3}] 0.4 [expr {$gate_y + 0.08}]
-    rect m2 -0.2 [expr {$line_y - 0.2}] 0.2 [expr {$gate_y - 0.3}]
+    # bars with a row of vias on each of their own strips
+    foreach side {-1 1} first {0 1} bar_end [list $strip_end $inner_bar] {
+        set first_x [expr {($first - $ng / 2.0) * $pitch}]
+        set last_x [expr {($ng - 1 + $first - $ng / 2.0) * $pitch}]
+        foreach end {-1 1} {
+            set y_lo [expr {$ys + min($end * $bar_end, $end * ($bar_end - $bar_w))}]
+            set y_hi [expr {$y_lo + $bar_w}]
+            for {set j $first} {$j <= $ng} {incr j 2} {
+                set xs [expr {($j - $ng / 2.0) * $pitch}]
+                rect m1 [expr {$xs - 0.13}] $y_lo [expr {$xs + 0.13}] $y_hi
+                rect via1 [expr {$xs - 0.1}] [expr {$y_lo + 0.05}] [expr {$xs + 0.1}] [expr {$y_hi - 0.05}]
+            }
+            # each bar runs out sideways over the rings into its own net's collector
+            if {$side < 0} {
+                rect m2 [expr {-$reach - 0.25}] $y_lo [expr {$last_x + 0.2}] $y_hi
+            } else {
+                rect m2 [expr {$first_x - 0.2}] $y_lo [expr {$reach + 0.25}] $y_hi
+            }
+        }
+    }
 
-    # pull-downs under the ends of the switch, drains up to a and b
+    # collectors from the outer strips over the rings, up to Metal5 and across to the bottom plates
+    # b's leaves room at its lower inner corner for the gate contact.
+    set y_top [expr {$ys + $strip_end}]
+    set y_bottom [expr {$ys - $strip_end}]
+    set out [expr {$ring + 0.35 + [lindex $collector_widths $k]}]
+    # The cuts stay 0.1 um inside the metal, since Magic's grid of cuts can come closer than its border to a corner.
+    foreach {layer inset} {m2 0 m3 0 m4 0 m5 0 via2 0.1 via3 0.1 via4 0.1} {
+        xrect -1 $layer [expr {$reach + $inset}] [expr {$y_bottom + $inset}] [expr {$out - $inset}] [expr {$y_top - $inset}]
+        xrect 1 $layer [expr {$reach + $inset}] [expr {$y_bottom + 1.0 + $inset}] [expr {$out - $inset}] [expr {$y_top - $inset}]
+        xrect 1 $layer [expr {$ring + 0.35 + $inset}] [expr {$y_bottom + $inset}] [expr {$out - $inset}] [expr {$y_top - $inset}]
+    }
+    foreach side {-1 1} {
+        xrect $side m5 $out $y_bottom [lindex $plate_in $k] $y_top
+    }
+
+    # gate ring contacted low on its right side, below b's bar
+    set gate_x [expr {$across + $gate_edge - 0.18}]
+    set gate_y [expr {$y_bottom + 0.45}]
+    rect m1 [expr {$gate_x - 0.18}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.18}] [expr {$gate_y + 0.2}]
+    rect via1 [expr {$gate_x - 0.1}] [expr {$gate_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.1}]
+    rect m2 [expr {$gate_x - 0.2}] [expr {$line_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
+
+    # pull-downs under the corners of the switch, sources to the ring and drains up to the collectors
     foreach side {-1 1} name {mda mdb} {
-        set xd [expr {$side * ($bar - 0.255)}]
+        set xd [expr {$side * ($ring + 0.02)}]
         place $name$k sg13g2::sg13_lv_nmos $xd $pull_y 0 w 1 l 0.13 nf 1 guard 0 \
             viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
         set drain [expr {$xd + $side * 0.255}]
         set source [expr {$xd - $side * 0.255}]
         rect via1 [expr {$drain - 0.1}] [expr {$pull_y}] [expr {$drain + 0.1}] [expr {$pull_y + 0.2}]
-        rect m1 [expr {$source - 0.13}] [expr {$pull_y + 0.4}] [expr {$source + 0.13}] [expr {$ys - $half - $guard_mid}]
+        rect m2 [expr {$drain - 0.2}] [expr {$pull_y - 0.15}] [expr {$drain + 0.2}] [expr {$y_bottom + 0.5}]
+        rect m1 [expr {$source - 0.13}] [expr {$pull_y + 0.4}] [expr {$source + 0.13}] [expr {$ys - $wf / 2.0 - $end_mid}]
         rect m1 [expr {$xd - 0.2}] [expr {$pull_y - 0.95}] [expr {$xd + 0.2}] [expr {$pull_y - 0.545}]
         rect via1 [expr {$xd - 0.1}] [expr {$line_y - 0.1}] [expr {$xd + 0.1}] [expr {$line_y + 0.1}]
     }
 
     # bank line under the switch, fed from the bit's column through the channel
-    rect m2 [expr {-$bar + 0.055}] [expr {$line_y - 0.2}] [expr {$bar - 0.055}] [expr {$line_y + 0.2}]
+    rect m2 [expr {-$ring - 0.22}] [expr {$line_y - 0.2}] [expr {$ring + 0.22}] [expr {$line_y + 0.2}]
     rect m4 [expr {$x - 0.25}] [expr {$bank_y - 0.2}] -2.75 [expr {$bank_y + 0.2}]
     rect via3 [expr {$x - 0.2}] [expr {$bank_y - 0.2}] [expr {$x + 0.2}] [expr {$bank_y + 0.2}]
     rect via3 -3.2 [expr {$bank_y - 0.2}] -2.8 [expr {$bank_y + 0.2}]
@@ -185,18 +240,21 @@ for {set k 0} {$k < 3} {incr k} {
     rect via2 -3.1 [expr {$line_y - 0.1}] -2.9 [expr {$line_y + 0.1}]
     rect m3 [expr {$x - 0.25}] [expr {$yp - 0.55}] [expr {$x + 0.25}] [expr {$bank_y + 0.2}]
 
-    # vss of the switch ring up to the spine
-    vss_tap 0 [expr {$ys + $half + $guard_mid + 0.5}]
+    # vss of the switch ring up to the spine, from the middle of its upper side
+    set tap_y [expr {$ys + $wf / 2.0 + 0.95}]
+    # The tap is kept under 1 um wide: a wider one would make the ring a wide line next to the gate ring (M1.e).
+    rect m1 -0.45 [expr {$ys + $wf / 2.0 + $end_mid - 0.08}] 0.45 [expr {$tap_y + 0.45}]
+    stack {via1 via2 via3 via4} -0.4 [expr {$tap_y - 0.4}] 0.4 [expr {$tap_y + 0.4}]
+    stack via5 -0.4 [expr {$tap_y - 0.4}] 0.4 [expr {$tap_y + 0.4}]
+    stack via6 -1.0 [expr {$tap_y - 1.0}] 1.0 [expr {$tap_y + 1.0}]
 
-    # capacitors, mirrored about the axis, bottom plates joined to the switch ends on Metal5
-    set inner [expr {$wf / 2.0 + [lindex $gap $k]}]
+    # capacitors, mirrored about the axis, bottom plates joined to the collectors on Metal5
+    set inner [lindex $plate_in $k]
     set outer [expr {$inner + $plate}]
     place cg$k sg13g2::cap_cmim [expr {-($inner + $outer) / 2.0}] [expr {$row + $plate / 2.0}] 0 \
         w [lindex $capw $k] l [lindex $capw $k]
     place cd$k sg13g2::cap_cmim [expr {($inner + $outer) / 2.0}] [expr {$row + $plate / 2.0}] 0 \
         w [lindex $capw $k] l [lindex $capw $k]
-    rect m5 [expr {-$inner}] [expr {$ys - 0.5}] [expr {-$bar + 0.2}] [expr {$ys + 0.5}]
-    rect m5 [expr {$bar - 0.2}] [expr {$ys - 0.5}] $inner [expr {$ys + 0.5}]
 
     # top plates out to the tank lines on TopMetal1
     rect m6 -$edge [expr {$row + 0.8}] [expr {-$outer + 1.8}] [expr {$row + $plate - 0.8}]

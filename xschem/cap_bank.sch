@@ -15,7 +15,7 @@ C {iopin.sym} -180 -270 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CG0 model=cap_cmim w=9.19u l=9.19u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=tank_g}
 C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=a0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS0 l=0.13u w=63.99u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS0 l=0.13u w=63.99u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=a0}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=bank[0]}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=b0}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 420 100 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 800 -200 0 0 {name=CG1 model=cap_cmim w=12.93u l=12.93u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l21 lab=tank_g}
 C {lab_pin.sym} 800 -170 0 1 {name=l22 lab=a1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS1 l=0.13u w=128u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MS1 l=0.13u w=128.05u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l23 lab=a1}
 C {lab_pin.sym} 780 0 0 0 {name=l24 lab=bank[1]}
 C {lab_pin.sym} 820 30 0 1 {name=l25 lab=b1}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CG2 model=cap_cmim w=18.24u l=18.24u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l41 lab=tank_g}
 C {lab_pin.sym} 1600 -170 0 1 {name=l42 lab=a2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2 l=0.13u w=255.96u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MS2 l=0.13u w=256.02u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l43 lab=a2}
 C {lab_pin.sym} 1580 0 0 0 {name=l44 lab=bank[2]}
 C {lab_pin.sym} 1620 30 0 1 {name=l45 lab=b2}
@@ -100,9 +100,12 @@ T {MIM bottom plates face the switch,
 so their parasitic stays off the tank.} -40 250 0 0 0.2 0.2 {}
 T {Odd ng gives drain and source equal
 junctions, so a and b load the tank alike.
-Long fingers (21 to 28 um, 17 in all) suit
-gates held at DC. The widths keep the
-off-state junctions that set the step.} 40 -50 0 0 0.2 0.2 {}
+Fingers of 7.1 to 15.1 um (39 in all) fit
+the capacitor rows and are contacted at
+both ends, which keeps the wiring in
+series with each MIM under 1 ohm. The
+widths keep the off-state junctions that
+set the step.} 40 -50 0 0 0.2 0.2 {}
 T {Keep these weak. An off unit's pair
 (41 kohm each) loads the tank with about 7 uS.} 230 -250 0 0 0.2 0.2 {}
 T {hold level} 430 -160 0 0 0.2 0.2 {}
