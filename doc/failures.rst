@@ -32,8 +32,23 @@ Gate ring beside the outer strips
 Extracted step below the schematic's
    The drawn bank steps by 37.0 to 38.0 fF at tt against 42.6 to 45.8 fF on the schematic (bank_leaf with --schematic), so its span from code 0 to code 7 is 261 fF against 304 fF. Most of the loss is the Metal1 sidewall between the a and b strips of the switches, about 0.15 fF per um of finger, which the schematic cannot see: a trial run of the bank_leaf deck with those capacitors taken out of the extracted netlist gave 41.1 to 43.1 fF. The other switch-node wiring (6.5 to 12.3 fF per node, mostly the bottom plates and the gate fringe) costs at most 2 %. A wider contact-to-gate spacing (gate_to_diffcont of 0.29 to 0.54 um) gained at most 2.5 %, because the junctions grew, and was not kept. This is open: the frequency plan must be checked with the extracted bank, whose MIMs may need to grow.
 
-Resistance extraction of the bank
-   With parasitics = "rc", Magic put resistors of 0.6 to 3 kohm into the switch nodes and the bank's least Q fell to 10.7 at tt, far more than the metal can explain. The bank is extracted with capacitance only, so its Q leaves out the resistance of the switch strips. A hand estimate of the Metal1 strips (0.11 ohm per square, each tapped at one end) adds about 1.6 ohm to the 2.4 ohm that unit 2 shows at code 4, which would bring that code's Q from 121 to about 72.
+Wire resistance of the switch nodes
+   With parasitics = "rc" (signoff extract, then the bank_leaf deck at ss_hot), the switch-node wiring put 15.6 to 17.8 ohm between each MIM bottom plate and its switch (the effective resistance of Magic's network), and the bank's least Q fell from 79.2 to 8.5. Each via level had one or two cuts of 9 ohm, each strip one Via1, and each strip was fed from one end. Bars with 2 um of Via1 rows and via stacks over the whole bar brought this to 1.0 to 2.2 ohm and the Q to 46.4, because a strip fed from one end still showed about 3 ohm per finger. The switches now have their fingers along y (9, 13 and 17 fingers of 7.11, 9.85 and 15.06 um), every strip is contacted at both ends by Metal2 bars that run out sideways to collectors of stacked via arrays, and the collectors join the bottom plates on Metal5. The paths are 0.27 to 0.87 ohm, the least Q with wire resistance is 60.9 at ss_hot, and cap_bank.toml extracts the bank with parasitics = "rc".
+
+Shorter fingers raise the on-resistance
+   At the same total width, the switch's resistance at 2.4 GHz rises as its fingers get shorter: 2.99 ohm with fingers of 28.44 um and 3.10 ohm with 15.06 um for W = 256 um at ss_hot (a trial deck of one switch). The new fingers cost 4 to 7 % of on-resistance, and the bank's least Q with capacitance only fell from 79.2 to 75.5 at ss_hot. The fingers are as long as the capacitor rows allow.
+
+Bars and collectors load the switch nodes
+   The first bars and collectors added 2 to 6 fF between a and b and 5 to 10 fF from each node to vss, which raised code 0 by 8 fF and cut the least step by 2.8 % at ss_hot (capacitance only). The strips are now drawn 0.16 um wide (metal_surround 0) and widened to 0.26 um only at their ends and under their own bars, the two bars at each end stand 0.6 um apart, and unit 0's collector is 3 um wide. Between a and b there are now 9.7, 19.1 and 36.1 fF against 9.5, 19.0 and 37.9 fF with the old wiring, code 0 is 2.1 fF higher and the least step 0.7 % smaller.
+
+Via cuts at an inner corner
+   A collector drawn as two overlapping rectangles got cuts 0.03 um from its inner corner against the 0.05 um endcap enclosure (M3.c1 to V4.c1), since Magic's grid of cuts does not keep its border there. The via areas are drawn 0.1 um inside the metal.
+
+A wide tap on the guard ring
+   A vss tap 1.3 um wide on the switch's guard ring made the ring a wide line for M1.e, and the generator's 0.21 um between the guard ring and the gate ring then failed the 0.22 um rule. The tap is 0.9 um wide, under the rule's 1 um of parallel run.
+
+Tank lines inside the bank
+   A third of the bank's wire loss at code 7 (ss_hot, rc) lies in tank_g and tank_d inside the cell, about 0.1 ohm from each pad to each top plate, because a TopMetal2 pad 3.8 um wide holds only one column of TopVia2. A TopMetal1 line 20 um wide under each pad raised the least Q from 60.9 to 61.5 but added about 4 fF from tank_g to ground, and was not kept. In osc_core the coil feeds the pads from the top, so this part must be judged on the parent's extraction.
 
 Bias DAC
 --------
