@@ -17,13 +17,26 @@ INTRO = """\
 Datasheet
 =========
 
-This file is written by ``scripts/datasheet.py`` from the figures of one ``signoff run signoff/pavpierce.toml``. Every figure
-below is from the schematic: xschem leaves netlisted into SPICE, with junction areas and the estimated wire loads of the top
-level. No figure is from an extracted layout or from the model yet, and a row with no bench yet is not listed. Corners are tt
-(1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). A
-value in bold misses its limit.
+This file is written by ``scripts/datasheet.py`` from the figures of one ``signoff run signoff/pavpierce.toml``. The
+Netlist column says what each row was simulated on: *extracted* cells come from the drawn layouts (osc_core with its wire
+resistance, the leaves with capacitance), *schematic* cells from the xschem leaves with junction areas and the estimated
+wire loads of the top level, and *layout* rows measure drawn geometry. No figure is from the model yet, and a row with no
+bench yet is not listed. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs)
+and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
 
 """
+
+# what each bench simulates, since signoff calls a run with any schematic cell a schematic one
+NETLISTS = {
+    "osc": "extracted osc_core, schematic lo_buffer",
+    "core_op": "extracted osc_core, schematic lo_buffer",
+    "bank": "extracted cap_bank and osc_core, schematic lo_buffer",
+    "dac": "extracted bias_dac and pierce_core",
+    "bias": "extracted bias_dac and pierce_core",
+    "core_noise": "extracted leaves, schematic lo_buffer",
+    "buffer": "schematic lo_buffer",
+    "layout_rules": "layout of every drawn cell",
+}
 
 PLOTS = """
 Curves
@@ -31,11 +44,15 @@ Curves
 
 .. figure:: plots/bank_tuning.png
 
-   Frequency against bank code at each corner, from the osc bench's sweep (schematic).
+   Small-signal oscillation frequency against bank code at each corner, from the osc bench's small-signal pass (extracted osc_core).
 
 .. figure:: plots/startup_tt.png
 
-   Gate voltage and LO output from osc_en at tt, from the osc bench's restart run (schematic).
+   Gate voltage and LO output from osc_en at tt, from the osc bench's transient (extracted osc_core).
+
+.. figure:: plots/osc_core_layout.png
+
+   osc_core as drawn: pierce_core under the coil terminals, cap_bank below it and bias_dac at the bottom.
 """
 
 
@@ -82,21 +99,25 @@ def cell(row, values):
 
 def table(specification, measured):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
-             *(f"     - {corner}" for corner in CORNERS), "     - Mismatch at tt"]
+             *(f"     - {corner}" for corner in CORNERS), "     - Mismatch at tt", "     - Netlist"]
     for name, row in specification.items():
         if name not in measured:
             continue
         plain = {corner: [] for corner in CORNERS}
         samples = []
         for where, value, netlist in measured[name]:
-            if netlist != "schematic" and netlist != "configured":
+            if netlist not in ("schematic", "configured", "layout"):
                 raise ValueError(f"row {name} at {where} is from a {netlist} netlist, which this datasheet does not mark")
             match = re.fullmatch(r"(\w+)( sample \d+)?", where.split(",")[0])
             if not match or match[1] not in plain:
                 raise ValueError(f"row {name}: unknown place {where!r}")
             (samples if match[2] or "samples" in where else plain[match[1]]).append(value)
+        bench = row["figure"].split(".")[0]
+        if bench not in NETLISTS:
+            raise ValueError(f"row {name} comes from bench {bench}, whose netlist this datasheet does not know")
         lines += [f"   * - {row.get('about', name)}", f"     - {limits(row)}",
-                  *(f"     - {cell(row, plain[corner])}" for corner in CORNERS), f"     - {cell(row, samples)}"]
+                  *(f"     - {cell(row, plain[corner])}" for corner in CORNERS), f"     - {cell(row, samples)}",
+                  f"     - {NETLISTS[bench]}"]
     return "\n".join(lines) + "\n"
 
 
