@@ -64,12 +64,12 @@ Findings
      - The core, bank and DAC are drawn as three separate cells with estimated capacitors between them, so the tank lines are never extracted. Lines of 0.5 ohm from each coil terminal to the core and bank raise tank loss and Gmcrit by 23 %, and the ss_hot gm margin falls from 1.35 to 1.10, while every row still passes on a netlist without them.
      - Hides a start-up and amplitude miss after layout
      - The layout must hold a parent cell that places and wires pierce_core, cap_bank and bias_dac up to the coil terminals; DRC, LVS and extraction run on that parent, the tank lines' resistance is extracted, and the transistor rows run on its netlist.
-     - Not built yet (the layout).
+     - osc_core (layout/osc_core.tcl) places the three leaves and draws the tank lines to the coil terminals; signoff/osc_core.toml extracts it with resistance, and the osc and core_op benches run on that netlist at every corner.
    * - DR-11
      - The own measurement of LU.b and the wide-metal spacing rules was dropped in favour of the kit's deck, so an N+ area 25 um from a substrate tie that the deck run misses ships with zero DRC errors.
      - Ships a latch-up fault
      - A script of the project's own measures both rules on the finished layout geometry (every N+ area outside a well within 20 um of a substrate tie; 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um beside TopMetal2 wider than 5 um over a run above 50 um), fails on a violation or a missing input, and runs in CI.
-     - Not built yet (the layout).
+     - scripts/layout_rules.py, run as the bench layout_rules on every drawn cell in CI, rows lu_b_reach and wide_metal (see DR-17).
 
 Changes after the review
 ------------------------
@@ -128,8 +128,8 @@ The first cut was read against its netlists, the typical transient and the bank 
    * - DR-17
      - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so a 40 um NMOS strip tied at one end passes. A Metal2 line 0.20 um from its neighbour breaks the plain spacing too, so it proves nothing about the wide-line rule.
      - Lets a latch-up hazard ship; a fault that shows nothing
-     - The project's own script measures every part of N+ active outside NWell against the contacted ties and prints the farthest distance. The wide-line spacing is the kit's rule exactly as specified, so no copy is written, and the planted fault sits at 0.22 um between two wide Metal2 lines.
-     - layout_rules bench, row lu_b_reach, with tests/test_layout_rules.py; the layout faults lu_b_far_part and wide_metal_gap.
+     - The project's own script measures every part of N+ active outside NWell against the contacted ties and prints the farthest distance. The planted wide-metal fault sits at 0.22 um between two wide Metal2 lines. That fault showed that the kit's deck misses the spacing between two wide lines (it flags a wide line beside a narrow one only), so the own script measures the wide-line spacing as well, and the kit's miss is listed as a tool item.
+     - layout_rules bench, rows lu_b_reach and wide_metal, with tests/test_layout_rules.py; the layout faults lu_b_far_part (the DAC's dummy without its tie ring, 45 um reach) and wide_metal_gap (osc_core's pin tracks at 0.22 um).
 
 Sound on review
 ---------------
