@@ -40,6 +40,10 @@ vcore out tank_d 0
 xcoil tank_g tank_d coil
 xcore tank_g tank_d 0 pierce_core
 
+* The powered-down operating point of the drawn DAC needs more iterations at ff_cold, where its floating nodes
+* defeat the default gmin and source stepping.
+.option gmin=1e-15 itl1=500 itl6=200
+
 .control
 * check the iref pin while powered down
 op

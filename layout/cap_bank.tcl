@@ -130,7 +130,7 @@ set fingers {9 13 17}
 set finger_w {7.11 9.85 15.06}
 # inner edges of the bottom plates off the axis
 set plate_in {13.265 13.9 15.32}
-set bar_widths {1.25 2.07 2.89}
+set bar_widths {1.25 2.06 2.89}
 set bar_gap 0.6
 set collector_widths {3.0 6.0 10.0}
 set y0 6.2

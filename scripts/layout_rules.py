@@ -131,8 +131,8 @@ def wide_spacing(layout, cell):
     """[(layer name, rule, where)] of every gap below the least space beside a wide line.
 
     The gaps are found by a space check of the whole layer, so that a shape between two lines shields
-    them as in the kit's rules, and a gap counts where one of its two edges lies on a part of a line
-    that is wider than the rule's width."""
+    them as in the kit's rules, and a gap counts where one of its two edges runs along a part of a line
+    that is wider than the rule's width for more than the rule's run."""
     found = []
     for layer, name, width, run, space in WIDE_RULES:
         region = shapes(layout, cell, layer)
@@ -144,8 +144,9 @@ def wide_spacing(layout, cell):
             continue
         wide_edges = wide.edges()
         pairs = region.space_check(round(space / layout.dbu), min_projection=round(run / layout.dbu) + 1)
+        longest = round(run / layout.dbu)
         for pair in pairs.each():
-            if any(not (db.Edges([edge]) & wide_edges).is_empty() for edge in (pair.first, pair.second)):
+            if any((db.Edges([edge]) & wide_edges).length() > longest for edge in (pair.first, pair.second)):
                 box = pair.bbox()
                 found.append((name, f"{space:g} um beside lines wider than {width:g} um over {run:g} um",
                               (box.center().x * layout.dbu, box.center().y * layout.dbu)))

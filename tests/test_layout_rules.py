@@ -191,3 +191,11 @@ def test_metal1_and_the_larger_rules(tmp_path):
     assert gaps(tmp_path, "very_wide", pair(METAL2, 11.0, 11.0, 0.5, 11.0, x=50)) == 1
     assert gaps(tmp_path, "top_long", pair(TOPMETAL2, 6.0, 6.0, 4.9, 51.0, x=50)) == 1
     assert gaps(tmp_path, "top_short", pair(TOPMETAL2, 6.0, 6.0, 4.9, 49.0, x=50)) == 0
+
+
+def test_a_short_wide_part_beside_a_long_gap(tmp_path):
+    print("wide metal: a 0.9 um wide tap on a narrow Metal1 line, 0.21 um from a narrow neighbour over 6 um")
+    shapes = [(METAL1, 50.0, 0.0, 56.0, 0.16), (METAL1, 50.0, 0.37, 56.0, 0.53), (METAL1, 52.55, 0.37, 53.45, 1.3)]
+    assert gaps(tmp_path, "short_tap", shapes) == 0
+    longer = [(METAL1, 50.0, 0.0, 56.0, 0.16), (METAL1, 50.0, 0.37, 56.0, 0.53), (METAL1, 52.0, 0.37, 54.0, 1.3)]
+    assert gaps(tmp_path, "long_tap", longer) == 1
