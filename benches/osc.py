@@ -17,23 +17,23 @@ CODES = range(8)
 # Frequencies are read from trapezoidal integration at 4 ps at most, which reads 2.4 GHz about 0.03 % low.
 # OSC_STEP_PS may shorten the step for a convergence check outside CI; the point budget scales with it.
 STEP = 4e-12
-POINT_LIMIT = 30_000
+POINT_LIMIT = 20_000
 EDGE = 100e-12
 DRIVE_OHMS = 1e3
 LOAD_FARADS = 100e-15
 
 # The bank code is chosen from the small-signal network on the same netlist, since with the tank lines'
-# resistance a transient costs about 24 ms a time point and a transient sweep of eight codes would take an hour.
+# resistance a transient costs about 30 ms a time point and a transient sweep of eight codes would take an hour.
 AC_POINTS = 161
 AC_BAND = (2.0e9, 2.8e9)
 
 # transient at the chosen code
 ENABLE_AT = 2e-9
-FINAL = (40e-9, 55e-9)
-LOW_RAMP = (55e-9, 56e-9)
-LOW_MEASURE = (66e-9, 76e-9)
-HIGH_RAMP = (76e-9, 78e-9)
-HIGH_MEASURE = (88e-9, 98e-9)
+FINAL = (30e-9, 40e-9)
+LOW_RAMP = (40e-9, 41e-9)
+LOW_MEASURE = (48e-9, 56e-9)
+HIGH_RAMP = (56e-9, 58e-9)
+HIGH_MEASURE = (65e-9, 73e-9)
 SETTLED_PCT = 3.0
 
 PROBES = ["v(tank_g)", "v(tank_d)", "v(osc_en)", "v(lo)", "i(vsupply)"]

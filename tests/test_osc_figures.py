@@ -15,7 +15,7 @@ STEP = 2e-12
 TOLD = {"vdd": 1.2, "vdd_lo": 1.08, "vdd_hi": 1.32}
 
 
-def synthetic(final_hz, low_hz, high_hz, amplitude=0.18, tau=6e-9):
+def synthetic(final_hz, low_hz, high_hz, amplitude=0.18, tau=4e-9):
     """A gate that grows from osc_en at 2 ns, then sits at other frequencies in the two supply windows."""
     time = np.arange(1, int(osc.HIGH_MEASURE[1] / STEP) + 2) * STEP
     frequency = np.where(time < osc.LOW_RAMP[1], final_hz, np.where(time < osc.HIGH_RAMP[1], low_hz, high_hz))
@@ -34,13 +34,13 @@ def synthetic(final_hz, low_hz, high_hz, amplitude=0.18, tau=6e-9):
 
 
 def test_figures_of_a_known_run():
-    print("osc figures: 2.41 GHz, 180 mV, 6 ns growth, falling push")
+    print("osc figures: 2.41 GHz, 180 mV, 4 ns growth, falling push")
     found = osc.figures(TOLD, 3, synthetic(2.41e9, 2.401e9, 2.399e9), push=True)
     assert found["f0_mhz"] == pytest.approx(2410, rel=1e-4)
     assert found["f0_error_pct"] == pytest.approx(0.4167, rel=1e-2)
     assert found["f0_offset_pct"] == pytest.approx(0.4167, rel=1e-2)
     assert found["amp_gate_mv"] == pytest.approx(180, rel=2e-3)
-    assert found["t90_ns"] == pytest.approx(6 * np.log(10), abs=0.4)
+    assert found["t90_ns"] == pytest.approx(4 * np.log(10), abs=0.4)
     assert found["idd_ma"] == pytest.approx(2.0, rel=1e-6)
     assert found["lo_swing_pct"] == pytest.approx(100, rel=1e-6)
     assert found["push_signed_mhz_per_v"] == pytest.approx(-2 / 0.24, rel=1e-2)
