@@ -48,23 +48,26 @@ def environment():
 
 
 def logic(name, steps):
-    """A logic waveform of 0 and 1 with real edges, as PWL points (time, level) from level changes, or with no
-    steps a steady source at 0 that alter can set."""
-    if steps is None:
-        return f"v{name}_logic {name}_logic 0 dc 0"
+    """A logic waveform of 0 and 1 with real edges, as PWL points (time, level) from level changes."""
     points = [(0.0, steps[0][1])]
     for time, level in steps[1:]:
         points += [(time, points[-1][1]), (time + EDGE, level)]
     return f"v{name}_logic {name}_logic 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
-def driver(name, steps):
-    """A pin driven through the source resistance at the supply's level, so that a high input follows vdd."""
-    return "\n".join([
-        logic(name, steps),
-        f"b{name} {name}_drive 0 v=v(vdd)*v({name}_logic)",
-        f"r{name} {name}_drive {name} {DRIVE_OHMS:g}",
-    ])
+def driver(name, steps, supply=None):
+    """A pin driven through the source resistance, high at the supply's level.
+
+    A pin that changes follows vdd through the product of two voltages. A steady pin is a linear source, since
+    that product stalls the drawn core's operating point at ff_cold, and with no steps the pin is a steady
+    level at the given supply that alter can set."""
+    if steps is None:
+        lines = [f"v{name}_logic {name}_logic 0 dc 0", f"b{name} {name}_drive 0 v={supply:g}*v({name}_logic)"]
+    elif len({level for _, level in steps}) == 1:
+        lines = [f"b{name} {name}_drive 0 v={'v(vdd)' if steps[0][1] else '0'}"]
+    else:
+        lines = [logic(name, steps), f"b{name} {name}_drive 0 v=v(vdd)*v({name}_logic)"]
+    return "\n".join(lines + [f"r{name} {name}_drive {name} {DRIVE_OHMS:g}"])
 
 
 def circuit(told, title, supply, bank_steps, osc_steps):
@@ -94,7 +97,7 @@ def circuit(told, title, supply, bank_steps, osc_steps):
         driver("osc_en", osc_steps),
         *(driver(f"dac{bit}", [(0.0, dac[bit])]) for bit in range(4)),
         *(driver(f"bank{bit}", [(time, (code >> bit) & 1) for time, code in bank_steps]) if bank_steps else
-          driver(f"bank{bit}", None) for bit in range(3)),
+          driver(f"bank{bit}", None, told["vdd"]) for bit in range(3)),
         "",
     ]
 

@@ -93,3 +93,17 @@ def test_small_signal_deck_sets_every_code():
         assert f'echo "f_small_code{code} = $&f_small"' in text
         assert f"alter vbank2_logic dc = {code >> 2}" in text
     assert "vbank0_logic bank0_logic 0 dc 0" in text
+
+
+def test_only_changing_pins_follow_vdd_by_a_product():
+    print("osc: steady pins are linear sources, osc_en alone follows vdd through a product")
+    told = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    steady = osc.small_signal_deck(told)
+    assert "v(vdd)*v(" not in steady
+    assert "bbank1 bank1_drive 0 v=1.2*v(bank1_logic)" in steady
+    lines = osc.circuit(told, "transient", [(0.0, 1.2)], [(0.0, 3)], [(0.0, 0), (osc.ENABLE_AT, 1)])
+    text = "\n".join(lines)
+    assert text.count("v(vdd)*v(") == 1
+    assert "bosc_en osc_en_drive 0 v=v(vdd)*v(osc_en_logic)" in text
+    assert "bbank2 bank2_drive 0 v=0" in text
+    assert "bbank1 bank1_drive 0 v=v(vdd)" in text
