@@ -50,6 +50,9 @@ A wide tap on the guard ring
 Tank lines inside the bank
    A third of the bank's wire loss at code 7 (ss_hot, rc) lies in tank_g and tank_d inside the cell, about 0.1 ohm from each pad to each top plate, because a TopMetal2 pad 3.8 um wide holds only one column of TopVia2. A TopMetal1 line 20 um wide under each pad raised the least Q from 60.9 to 61.5 but added about 4 fF from tank_g to ground, and was not kept. In osc_core the coil feeds the pads from the top, so this part must be judged on the parent's extraction.
 
+Middle bars 0.01 um too wide
+   With the middle unit's bars 2.07 um wide, a bar stood 0.23 um from its wide neighbour along a wide run, below the 0.24 um that the wide-line spacing asks on Metal2. The bars were narrowed to 2.06 um, which restores the 0.24 um gap and leaves the step unchanged.
+
 Pierce core and osc_core layout
 -------------------------------
 
@@ -195,3 +198,9 @@ A failed margin dropped out of the minimum
 
 A vector named c
    In the bank bench, a vector called c collided with the built-in speed of light. It was renamed.
+
+Bias deck's powered-down operating point at ff_cold
+   With the drawn DAC, the bias bench's first operating point (bias_en low) did not converge at ff_cold, because the powered-down DAC leaves nodes that are held only by leakage, and gmin and source stepping gave up at their default iteration counts. The deck now sets gmin to 1e-15 and allows 500 iterations and 200 source steps.
+
+Oscillator's operating point stalled at ff_cold
+   The osc bench drove every pin through a behavioural source equal to v(vdd) times a logic level. On the drawn core at ff_cold the small-signal pass's operating point stalled with that product on the eight steady pins. A pin that never changes is now a linear source (a fixed level, or vdd itself), and only pins that switch during the transient keep the product, so a high input still follows the supply when it moves.
