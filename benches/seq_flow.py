@@ -120,9 +120,11 @@ def read(path):
 
 
 def main():
-    flow_home = Path(os.environ.get("FLOW_HOME", ""))
-    if not (flow_home / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not point at the OpenROAD flow's Makefile")
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
+    flow_home = Path(os.environ["FLOW_HOME"])
+    if not flow_home.is_absolute() or not (flow_home / "Makefile").is_file() or not (flow_home / "platforms" / PLATFORM).is_dir():
+        raise FlowError(f"FLOW_HOME ({flow_home}) is not the absolute path of the OpenROAD flow with the {PLATFORM} platform")
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/seq_flow").resolve()
     work = folder / "orfs"
     shutil.rmtree(work, ignore_errors=True)

@@ -1,5 +1,8 @@
 # Sequencer flow report tests
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -7,6 +10,7 @@ import pytest
 import seq_flow
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 def text(name):
@@ -82,3 +86,12 @@ def test_worst_slack_needs_a_corner():
     print("worst: no corner")
     with pytest.raises(seq_flow.FlowError):
         seq_flow.worst_slacks({})
+
+
+@pytest.mark.parametrize("home", ["", "flow"])
+def test_flow_home_must_be_the_flow(tmp_path, home):
+    print(f"flow home: '{home}'")
+    done = subprocess.run([sys.executable, str(BENCHES / "seq_flow.py")], capture_output=True, text=True,
+                          env=os.environ | {"FLOW_HOME": home, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode != 0
+    assert "FLOW_HOME" in done.stderr
