@@ -11,42 +11,55 @@ pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2 (sg1
                                   [ pierce_core ] M1 (gate tank_g, drain tank_d), C1, C2, C3
 ```
 
-## Results at the typical corner
+## Results
 
-Every figure is from the schematic (xschem leaves netlisted into SPICE, with junction areas and the estimated wire loads of `spice/pavpierce.spice`) at tt (1.20 V, 27 C, typical passives). The buffer row is from one run of `signoff run signoff/pavpierce.toml`. The other rows were rerun one bench at a time with `signoff sim signoff/pavpierce.toml BENCH --corner tt` after the bias DAC was rebuilt as a row of unit fingers. The benches do not use the drawn blocks yet. The bench named is the one that printed the figure.
+The extracted figures are from one `signoff run signoff/pavpierce.toml` of this version: osc_core drawn and extracted with its wire resistance (222 MOS), lo_buffer as its schematic, at tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 8 fixed-seed mismatch samples at tt. The schematic column is the first cut's whole run, on the xschem leaves with estimated wire loads. Each value is the worst corner, named in brackets.
 
-| Figure | Value | Limit | Bench |
-|---|---|---|---|
-| f0 at bank code 3 | 2396.6 MHz (0.140 % from 2.40 GHz) | within 1 % | osc |
-| Peak gate amplitude, DAC code 8 | 190.3 mV | 100 to 300 mV | osc |
-| Amplitude over 8 mismatch samples | 179.4 to 205.9 mV | 100 to 300 mV | osc |
-| Start-up, osc_en to 90 % of the final amplitude | 12.8 ns | at most 150 ns | osc |
-| Frequency pushing, 1.08 to 1.32 V | 10.5 MHz/V | at most 40 MHz/V | osc |
-| Supply current, buffer included | 2.07 mA | at most 3.2 mA | osc |
-| LO swing at the 100 fF load | 103.9 % of vdd | at least 80 % | osc |
-| Buffer loop phase margin, the lower of its two loops | 96.5 deg | at least 45 deg | buffer |
-| Core current at code 8 | 1187.0 uA | 1102 to 1218 uA (own) | dac |
-| Sigma of the code-8 current over 30 mismatch samples | 2.75 % | under 4 % (stretch) | dac |
-| gm / Gmcrit of M1 | 1.56 | at least 1.35 (own) | core_op |
-| fT of M1 | 15.0 GHz | at least 9.6 GHz (own) | core_op |
-| Bias settling after bias_en, to 1 % | 421 ns | at most 1 us (own) | bias |
-| DAC share of the 2.4 GHz drain noise | 1.33 dB | at most 1 dB (own), unmet | core_noise |
+| Row | Limit | Extracted (worst corner) | Schematic, first cut | Bench |
+|---|---|---|---|---|
+| f0 from 2.40 GHz at the nearest bank code | at most 1 % | 0.383 % (ss_hot) | 0.464 % (ss_hot) | osc |
+| Start-up, osc_en to 90 % of the final amplitude | at most 150 ns | 17.7 ns (ss_hot) | 20.5 ns (ss_hot) | osc |
+| Peak gate amplitude, DAC code 8 | 100 to 300 mV | 174.7 mV (ss_hot) to 195.6 mV (ff_cold) | 175.0 to 191.4 mV | osc |
+| Amplitude over 8 mismatch samples at tt | 100 to 300 mV | 173.7 to 192.0 mV | 170.6 to 183.6 mV | osc |
+| Frequency pushing, 1.08 to 1.32 V | at most 40 MHz/V | 15.1 MHz/V (ff_cold) | 25.8 MHz/V (ff_cold) | osc |
+| Supply current, buffer included | at most 3.2 mA at tt | 2.08 mA (tt) | 2.08 mA | osc |
+| LO swing at the 100 fF load | at least 80 % at tt | 103.9 % (tt) | 103.8 % | osc |
+| Buffer loop phase margin | at least 45 deg | 90.2 deg (ss_hot) | 90.2 deg (ss_hot) | buffer (schematic in both) |
+| Sigma of the code-8 current, 30 samples | under 4 % (stretch) | 2.55 % (tt) | 2.58 % | dac |
+| Code 0 above 2.40 GHz (own) | at least 0.25 % | 0.42 % (ss_cold); 4.19 % in every sample | 0.38 % (ss_cold) | osc |
+| Code 7 below 2.40 GHz (own) | at least 0.25 % | 1.00 % (ff_cold); 5.13 % in every sample | 0.88 % (ff_cold) | osc |
+| gm / Gmcrit of M1 with the tank lines (own) | at least 1.35 | 1.427 (ss_hot) | 1.413 (ss_hot) | core_op |
+| fT of M1 (own) | at least 9.6 GHz | 14.09 GHz (ss_hot) | 14.27 GHz (ss_hot) | core_op |
+| Inversion coefficient of M1 (own) | at most 2 | 1.363 (tt) | 1.353 | core_op |
+| C1 against C2 with every parasitic (own) | at most 5 % | 0.30 % (ss_cold) | 1.07 % (ss_cold) | core_op |
+| Core current at code 8 (own) | 1102 to 1218 uA | 1111.9 uA (ss_cold) to 1202.1 uA (ff_cold) | 1117 to 1195 uA | dac |
+| Bias settling after bias_en, to 1 % (own) | at most 1000 ns | 618.8 ns (ss_cold) | 610.6 ns (ss_cold) | bias |
+| Largest bank step (own) | at most 1.6 % | 1.51 % (ss_cold) | 1.58 % (ss_cold) | bank |
+| Least bank Q, codes 1 to 7 (own) | at least 40 | 75.5 (ss_hot) | 70.5 (ss_hot) | bank |
+| LO duty cycle over 8 mismatch samples (own) | 45 to 55 % | 49.51 to 50.43 % | not run | buffer (schematic) |
+| DAC share of the 2.4 GHz drain noise (own) | at most 1 dB | 1.397 dB (ff_cold), unmet | 1.572 dB (ff_cold) | core_noise |
+| Farthest N+ from a substrate tie (own) | at most 20 um | 7.40 um | no layout | layout_rules |
+| Gaps under the wide-line spacing (own) | 0 | 0 | no layout | layout_rules |
 
-Phase noise and model agreement come from the model bench, which is not built yet, so those rows have no figure. At the other three corners every row of the dac, bias and core_op benches is met (rerun after the DAC was rebuilt) and the DAC's noise share is missed (see Open items). `doc/datasheet.rst` gives every corner of the last whole run, which was made on the first cut's DAC.
+Every locked transistor row with a bench is met at every corner and sample on the extracted core. Phase noise and model agreement come from the model bench, and lo_output from the system bench, which are listed in `signoff/pending` until they are built. The drawn blocks' own configurations each pass (`signoff run signoff/CELL.toml`, DRC clean and LVS matched): osc_core's small-signal frequency at the nominal codes is within 0.55 % of 2.40 GHz (ss_hot), pierce_core's transconductance at 1.16 mA is at least 16.0 mS (ss_hot), cap_bank's least Q alone is 60.9 (ss_hot), and bias_dac gives 1111.9 to 1202.1 uA at code 8.
+
+![osc_core as drawn](doc/plots/osc_core_layout.png)
+
+The whole extracted IP holds 230 MOS devices: 222 in osc_core (79 NMOS and 143 PMOS) and 8 in lo_buffer. One osc run at a corner takes 18,276 time points and 464 to 507 s of CPU, and a mismatch sample 10,014 points and 253 to 319 s.
 
 ## Set-up and use
 
-pavpierce needs ngspice, xschem, the IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off tool, on the path. The Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib) are installed by make into `build/venv`.
+pavpierce needs ngspice, xschem, Magic, KLayout, Icarus Verilog, the OpenROAD flow (`FLOW_HOME`), the IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2`, GNU make, Python 3 with venv, and `signoff`, the project's sign-off tool, on the path. The Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib) are installed by make into `build/venv`.
 
 Run the oscillator at the typical corner and print its figures:
 
     make osc
 
-Pass the tests (pytest of the measurement code and model, then the whole sign-off):
+Pass the tests (pytest of the measurement code and model, then the whole sign-off of every configuration in `signoff/`):
 
     make test
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules). `make osc-half-step` reruns the oscillator at a 2 ps step. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
+`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, seq_sim, seq_flow). `make layouts` draws the four cells, `make osc-half-step` reruns the oscillator at a 2 ps step, `make crossings` runs the corner crossings and rewrites `doc/crossings.rst`, and `make datasheet` rewrites `doc/datasheet.rst` and its plots from the last signoff run. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
 
 ## Ports
 
@@ -63,50 +76,96 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
 ## Design
 
-**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 15.0 GHz. C1 (37 um square), C2 (36 um) and C3 (9 um) are cap_cmim. C3 is kept small because the small-signal network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances, 2401 fF and 2378 fF, match within 1.0 % (core_op, tt).
+**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 14.7 GHz at tt. C1 is four cap_cmim of 17.35 um square, C2 four of 16.66 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2268 fF and 2272 fF at bank code 3, match within 0.15 % (core_op, tt).
 
-**Bias by the Bessel ratio.** Gmcrit is solved on the small-signal network: core_op injects currents at tank_g and tank_d, builds Y of the whole circuit, takes M1's gm out, and finds the real transconductance and frequency at which det(Y) vanishes. n_eff = Ib / (gm UT) and UT come from M1's operating point. Its post script then applies the Bessel ratio for the 150 mV target:
+**Bias by the Bessel ratio.** Gmcrit is solved on the small-signal network of the extracted osc_core: core_op injects currents at tank_g and tank_d, builds Y of the whole circuit with the tank lines' resistance, takes M1's gm out as Re(Y21 - Y12), and finds the real transconductance and frequency at which det(Y) vanishes with the coil. n_eff = Ib / (gm UT) and UT come from M1's operating point, whose fingers the bench finds by their nets, since Magic renames them. The Bessel ratio then gives the bias for the 150 mV target:
 
-| Quantity | Value at tt |
+| Quantity | Value at tt (core_op, extracted) |
 |---|---|
-| Gmcrit at bank code 3 | 10.97 mS |
+| Gmcrit at bank code 3 | 11.00 mS |
+| small-signal gm of M1 | 16.56 mS |
 | n_eff | 2.68 |
 | UT | 25.86 mV |
 | x = V / (n_eff UT) | 2.167 |
 | chi = x I0(x) / (2 I1(x)) | 1.498 |
-| Icrit = Gmcrit n_eff UT | 0.759 mA |
-| Ib from the Bessel ratio | 1.137 mA |
-| Ib at code 8 (58 units of 20 uA: 7 per LSB and a base of 2) | 1.187 mA |
-| Gate amplitude the Bessel ratio predicts at that Ib | 161.3 mV |
-| Gate amplitude of the transistors (osc) | 190.3 mV |
+| Icrit = Gmcrit n_eff UT | 0.761 mA |
+| Ib from the Bessel ratio | 1.140 mA |
+| Ib at code 8 (58 units of 20 uA: 7 per LSB and a base of 2) | 1.188 mA |
+| Gate amplitude the Bessel ratio predicts at that Ib | 160.8 mV |
+| Gate amplitude of the transistors (osc) | 186.2 mV |
 
-The transistor amplitude is 18 % above the Bessel prediction with n_eff, because M1 near moderate inversion limits more gently than the exponential law assumes. The model that will be compared with the transistors must account for that.
+The transistor amplitude is 16 % above the Bessel prediction with n_eff, because M1 near moderate inversion limits more gently than the exponential law assumes.
 
-**Cap bank.** Three binary units, each a pair of cap_cmim (8.76, 12.33 and 17.39 um square) with an NMOS switch between them at the unit's virtual ground. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.30 to 1.55 % of f0 at tt (bank), and the bank's Q is at least 91 there.
+**Cap bank.** Three binary units, each a pair of cap_cmim (9.19, 12.93 and 18.24 um square) mirrored about the axis between the tank lines, with an NMOS switch (64, 128 and 256 um in 9, 13 and 17 fingers) between them on that axis. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.37 to 1.51 % of f0 over the corners, and the bank's least Q is 75.5 at ss_hot (bank, extracted cap_bank in the extracted osc_core).
 
-**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row: the reference, which takes iref through its own cascode, 7, 14, 28 and 56 units gate-switched by dac[0] to dac[3], an always-on base of 2 units, 2 units that feed the cascode bias, and four dummies. Code 8 is 58 units, 1160 uA from a 20 uA reference, and the LSB is 140 uA. An NMOS clamp holds the iref pin near the sink's diode voltage, and a 232 kohm rppd and 5.2 pF cap_cmim filter the gate line (corner 132 kHz, 163 kHz at the fast passives), bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density, and the cascode bias tracks the core's drain voltage to keep the sources' headroom. The sources have 24 to 43 mV above their saturation voltage at the slow corners, and the DAC's noise at 2.4 GHz raises the drain noise by 1.32 to 1.36 dB (see Open items).
+**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row: the reference, which takes iref through its own cascode, 7, 14, 28 and 56 units gate-switched by dac[0] to dac[3], an always-on base of 2 units, 2 units that feed the cascode bias, and four dummies. Code 8 is 58 units, 1160 uA from a 20 uA reference, and the LSB is 140 uA. An NMOS clamp holds the iref pin near the sink's diode voltage, and a 232 kohm rppd and 5.2 pF cap_cmim filter the gate line (corner 132 kHz, 163 kHz at the fast passives), bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density, and the cascode bias tracks the core's drain voltage to keep the sources' headroom. The sources have 24 to 43 mV above their saturation voltage at the slow corners, and the DAC's noise at 2.4 GHz raises the drain noise by 1.36 to 1.40 dB (core_noise on the extracted leaves, see Open items).
 
 **LO buffer.** Two 38 fF cap_cmim couple tank_d separately into the NMOS and PMOS gates of stage 1. A divider from osc_en sets the NMOS gate at two thirds of osc_en, and the PMOS self-biases through a 52 kohm rppd, so that stage 1 keeps its gain at 1.08 V where VTn + |VTp| is close to vdd. Stage 2 is AC-coupled and self-biased at its own trip point, and stage 3 drives lo. osc_en low leaves the buffer with leakage only and lo at vss. The buffer loads the tank with 32.8 fF and 137 uS at tt (buffer).
 
+## Sequencer
+
+pavpierce_seq (`rtl/pavpierce_seq.sv`) switches the bias DAC and the core on and off from one request, `run`, on the radio's 32 MHz reference clock. Every output is registered, and every output is low while `rst_n` is asserted.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 32 MHz reference clock |
+| rst_n | in | asynchronous reset, active low |
+| run | in | start request from a controller on the same clock |
+| bias_en | out | powers the reference, filter and DAC |
+| osc_en | out | steers the DAC current into the core and enables the buffer |
+| ready | out | the LO has had its start-up time |
+
+| State | bias_en | osc_en | ready | Leaves |
+|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | to BIAS at the first edge with run high |
+| BIAS | 1 | 0 | 0 | to START_UP after SETTLE = 32 cycles (1.0 us), or to OFF at the next edge when run falls |
+| START_UP | 1 | 1 | 0 | to RUNNING after START = 5 cycles (156 ns), or to STOP when run falls |
+| RUNNING | 1 | 1 | 1 | to STOP at the first edge with run low |
+| STOP | 1 | 0 | 0 | to OFF after one cycle |
+
+SETTLE covers the slowest bias settling of the bias bench (618.8 ns at ss_cold, extracted) with 60 % margin, and START the start-up row's 150 ns. A stop always completes, so `bias_en` falls one cycle after `osc_en`. If `run` rises during STOP, the sequence starts again from OFF.
+
+`make seq_sim` runs the testbench (`benches/seq_tb.sv`) in Icarus. It compares the three outputs with a reference model every cycle over directed and fixed-seed random `run` sequences, asserts `rst_n` between clock edges, and fails on any output that is not 0 in reset or is unknown after it. `make seq_flow` takes the design through the stock OpenROAD flow on ihp-sg13g2 (`flow/`) and times the routed design in OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 % derate.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Testbench failures (74,290 checks) | 0 | 0 |
+| Worst setup slack (slow) | 17.03 ns | at least 0 |
+| Worst hold slack (fast) | 0.108 ns | at least 0 |
+| Route violations (router, fresh check, antennas) | 0 | 0 |
+
+The flow's SPEF comes from the platform's single extraction rule set, so both corners use typical wire RC, and the 5 % derate covers the wire delays too.
+
 ## Benches
 
-| Bench | Kind | What it measures |
-|---|---|---|
-| osc | Python command (`benches/osc.py`) | Settles the bias by an operating point with osc_en low, sweeps the bank code in one transient, restarts from the settled bias at the code nearest 2.40 GHz, then moves the supply between 1.08 and 1.32 V. Trapezoidal integration at a 4 ps step, at most 150,000 time points. |
-| dac | DC deck | core current at every code |
-| bias | transient deck | settling after bias_en, the hand-over at osc_en, the iref pin with bias_en low |
-| core_op | AC deck | M1's operating point, Gmcrit and the tank's capacitances, and the Bessel bias |
-| core_noise | noise deck | drain noise at 2.4 GHz with and without the DAC and buffer |
-| dac_leaf | DC deck (`signoff/bias_dac.toml`) | the drawn DAC alone at code 8 into a source at the core's drain voltage of the corner |
-| bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency |
-| buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current |
-| layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, per drawn cell and worst (LU.b) |
+| Bench | Kind | What it measures | CPU per run (extracted) |
+|---|---|---|---|
+| osc | Python command (`benches/osc.py`), on osc_core and lo_buffer | Settles the bias by an operating point with osc_en low and checks it, takes each bank code's frequency from the small-signal determinant of the same netlist, runs one transient from the settled bias at the code nearest 2.40 GHz, then moves the supply between 1.08 and 1.32 V. Trapezoidal integration at a 4 ps step, at most 20,000 time points. | 464 to 507 s; a mismatch sample 253 to 319 s |
+| core_op | Python command, on osc_core and lo_buffer | M1's operating point, Gmcrit from the two-port Y, the tank's capacitances, and the Bessel bias | 49 to 91 s |
+| core_noise | Python command, on the leaves | drain noise at 2.4 GHz with and without the DAC and buffer | 1.0 to 1.6 s |
+| dac | DC deck | core current at every code | 3.0 to 4.6 s |
+| bias | transient deck | settling after bias_en, the hand-over at osc_en, the iref pin with bias_en low | 33 to 37 s |
+| bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency | 13 to 26 s |
+| buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current | 6.4 to 7.2 s |
+| layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, and the gaps under the wide-line spacing, on every drawn cell | 11 s |
+| seq_sim | Python command, no corners | the sequencer's Icarus testbench | 0.5 s |
+| seq_flow | Python command, no corners | the stock OpenROAD flow and OpenSTA at the slow and fast corners | about 70 s |
+| core_small, core_leaf, bank_leaf, dac_leaf | decks of the drawn blocks' own configurations | one row on each drawn block alone | |
 
-Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s. On the first cut an osc run at a corner took 88 to 91 s of CPU, a mismatch sample 77 to 79 s, and each of the other benches 6 s or less (bias 4.2 to 5.4 s, buffer 3.3 to 3.5 s, core_op 1.3 to 1.7 s, the others under 1 s). With the rebuilt DAC, whose schematic holds 16 rppd segments, the osc run at tt took 122 s, a mismatch sample 105 to 124 s, and bias 5.9 to 7.0 s.
+Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s, and the CPU times above are from the signoff run of the results table.
 
 ## Layout
 
-pierce_core and bias_dac are drawn in Magic by `layout/CELL.tcl` (`make layouts`, which also adds the EXTBlock layer that Magic leaves out of rppd resistors), and each is signed off as an analog block by `signoff run signoff/CELL.toml`: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the extracted netlist. cap_bank and the parent osc_core are not drawn yet, so the oscillator's benches still run on the schematics.
+Each drawn cell is a short Magic script, `layout/CELL.tcl`, that places the kit's device generators and paints its wires (`make layouts`, which also adds the EXTBlock layer that Magic leaves out of rppd resistors). Each is signed off as an analog block by `signoff run signoff/CELL.toml`: DRC with the kit's KLayout deck, LVS with Magic and netgen, and one row on the extracted netlist. osc_core is extracted with wire resistance, the leaves with capacitance.
+
+| Cell | Size (um) | Content |
+|---|---|---|
+| pierce_core | 120 by 49.5 | M1 in a substrate-tie ring between C1 and C2, C3 beside it, vss on the MIMs' top plates |
+| cap_bank | 120 by 68.2 | three units, each pair of MIMs mirrored about the axis with its switch on the axis |
+| bias_dac | 119.4 by 92 | one interdigitated row of 3 um unit fingers with a dummy at each end, the reference among them |
+| osc_core | 127 by 240.6 | the bank at the origin, the core above it under the coil terminals, the DAC below, and the tank lines on TopMetal2 |
+
+osc_core places the three leaves on one axis. The tank lines run on TopMetal2 over the bank's edges to the core's C1 and C2 plates and up to the coil terminals tank_g and tank_d at the top edge, with vss between them on a spine through every leaf. The loop from the coil terminals through M1 and C1, C2 to the vss return is budgeted at 0.15 ohm as extracted, and core_op's gm/Gmcrit row runs on the extracted netlist, so it sees the lines. The bank's code pins run on Metal2 tracks of 1 um pitch to columns on the left edge, and every digital pin, iref and vdd leave at the bottom edge.
 
 bias_dac is 119.4 um by 92 um with its origin at the bottom edge on the stack's axis. The unit row runs across the middle, with the gate buses below it and the vdd and common-source buses above. The switches, the bias devices and the resistor serpentines lie below the row, and the steering pair and dummy above it. The MIM capacitors cover the row and the lower half, with vdd on their top plates. Every NMOS has its own substrate-tie ring. The layout extracts as 155 MOS (140 PMOS and 15 NMOS), 16 rppd and 8 cap_cmim, and the drawn DAC gives 1111.9 to 1202.1 uA at code 8 over the four corners (dac_leaf, extracted).
 
@@ -123,15 +182,24 @@ bias_dac is 119.4 um by 92 um with its origin at the bottom edge on the stack's 
 | bias_en | Metal3 | -16.4 to -10.2 | 0 to 1.2 |
 | osc_en | Metal3 | 10.2 to 49.6 | 0 to 1.2 |
 
+The project's own script `scripts/layout_rules.py` measures two of the specification's rules on every drawn GDS. Every part of N+ active outside NWell must lie within 20 um of a contacted substrate tie, which the kit's LU.b checks only for an area of which no part is within reach. The spacing beside wide lines (0.22 um on Metal1, 0.24 um on Metal2 to Metal5, 0.6 um past 10 um, 5 um on TopMetal2) is also held by the kit's deck, but its M2.e passes two wide lines 0.22 um apart, so the script's row stands in (see Open items).
+
+## Corner crossings
+
+`make crossings` runs core_op, bank, dac, bias, buffer and osc outside CI at four crossings that the CI corners leave out: fast and hot at the low supply (ff, 85 C, 1.08 V), slow transistors and cold with fast passives, fast transistors and hot with slow passives, and ss_hot with every extracted wire resistance of osc_core scaled by 1.32, the high metal corner at 85 C. `doc/crossings.rst` records every figure, failures too, with the command that made it.
+
 ## Open items
 
-`signoff/pending` lists every row that is unmet and every part not built yet. The main ones: the model bench (phase noise and model agreement), the sequencer and its system bench, the cap_bank layout, the own check of LU.b and wide-metal spacing, and the porting note. The layouts must include a parent cell that places and wires pierce_core, cap_bank and bias_dac up to the coil terminals, extracted with the resistance of the tank lines, and the transistor rows must run on that netlist. A script of the project's own must measure LU.b and the wide-metal spacing rules on the finished geometry, in CI, beside the kit's deck.
+`signoff/pending` lists every row that is unmet and every part not built yet. The model bench (phase noise, model agreement, the porting note and the model's fault) and the system bench (lo_output) are not built yet.
 
-The DAC's share of the drain noise is 1.32 to 1.36 dB at every corner against the 1 dB budget (core_noise, schematic). Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz. The slow corners use bank code 0, the top of the range, and land 0.38 to 0.46 % above 2.40 GHz.
+The DAC's share of the drain noise is 1.36 to 1.40 dB at every corner against the 1 dB budget (core_noise, extracted leaves). Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz.
+
+Two of the kit's rules are weaker than the specification's, so they stay open as 'tool:' rows with the own check standing in: the kit's LU.b passes an N+ area with any part within 20 um of a tie (layout_rules' lu_b_reach holds every part), and its M2.e misses the gap between two wide lines (layout_rules' wide_metal holds it).
 
 ## Documents
 
+- `doc/datasheet.rst`: every row at every corner, written by `make datasheet` from the last signoff run, with the bank tuning, start-up and layout plots
+- `doc/crossings.rst`: the corner crossings, written by `make crossings`
 - `doc/design_review.rst`: the review of the plan, one row per finding with the test or run that covers it
 - `doc/failures.rst`: design failures met on the way, with cause and fix
-- `doc/datasheet.rst`: every row at every corner, written by `make datasheet` from the last signoff run, with the bank tuning and start-up curves
 - `DEVELOPERS.md`: rules for working on the project
