@@ -3,7 +3,7 @@
 CELLS := pierce_core cap_bank bias_dac lo_buffer
 LAYOUTS := pierce_core cap_bank bias_dac osc_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := osc dac core_op core_noise bank bias buffer layout_rules
+BENCHES := osc dac core_op core_noise bank bias buffer layout_rules system
 CORNER ?= tt
 CONFIG := signoff/pavpierce.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,11 +12,11 @@ PYTHON := build/venv/bin/python
 BASE_PYTHON ?= /usr/bin/python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts venv test pytest signoff datasheet clean osc-half-step crossings $(BENCHES)
+.PHONY: all netlists layouts cosim venv test pytest signoff datasheet clean osc-half-step crossings $(BENCHES)
 # xschem runs that start together can cut a netlist short
 .NOTPARALLEL:
 
-all: netlists layouts
+all: netlists layouts cosim
 
 # netlist each leaf from its schematic
 netlists: $(CELLS:%=build/spice/%.spice)
@@ -30,6 +30,14 @@ layouts: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl scripts/layout.sh scripts/extblock.py
 	scripts/layout.sh $*
 
+# compile the sequencer for the system bench's d_cosim
+# The wrapper goes first and lends its timescale to pavpierce_seq, since d_cosim counts Icarus time in its units.
+cosim: build/cosim/pavpierce_seq.vvp
+
+build/cosim/pavpierce_seq.vvp: benches/seq_cosim.sv rtl/pavpierce_seq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s seq_cosim -o $@ benches/seq_cosim.sv rtl/pavpierce_seq.sv
+
 # build the Python environment of the benches and tests
 venv: build/venv/.done
 
@@ -39,7 +47,7 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # run one bench at one corner, as make osc CORNER=ss_hot
-$(BENCHES): netlists layouts venv
+$(BENCHES): netlists layouts cosim venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # rerun the oscillator at half the step, to check its integration error
@@ -54,7 +62,7 @@ pytest: netlists layouts venv
 	$(PYTHON) -m pytest -v tests
 
 # sign off every configuration, and fail if any of them fails
-signoff: netlists layouts venv
+signoff: netlists layouts cosim venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

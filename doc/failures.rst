@@ -195,3 +195,17 @@ A failed margin dropped out of the minimum
 
 A vector named c
    In the bank bench, a vector called c collided with the built-in speed of light. It was renamed.
+
+System bench
+------------
+
+These figures are from the system bench with osc_core extracted with wire resistance, unless an entry names the schematic or a trial deck.
+
+Sequencer stood still in d_cosim
+   In a trial deck of the logic alone, bias_en never rose. ivlng counts Icarus time in the design's time unit, and pavpierce_seq has no timescale, so it ran in units of 1 s and never advanced. The wrapper benches/seq_cosim.sv carries a timescale of 1 ns / 1 ps and is compiled first, so pavpierce_seq takes it over unchanged.
+
+Icarus run twice by one deck
+   The first deck ran an operating point and then the transient. Icarus runs once per ngspice run, so the transient found a finished simulation ("This VVP simulation has already run and can not be reused"), d_cosim saw none of its three inputs and outputs, and signoff voided the run. The deck has no operating point of its own, and the transient's initial solution starts from reset.
+
+XSPICE tightened the step control
+   With any code model in the circuit, ngspice cuts trtol from 7 to 1. On the schematic at tt the run took 29,942 time points, 28,524 of them after osc_en (5.5 ps a step), and 45 s of CPU, which would have been 15 to 19 minutes on the drawn IP. The deck sets xtrtol to 7 (15,937 points) and reltol to 3e-4 (11,075 points), and the LO swing moved from 104.2 % to 103.4 % of vdd. The drawn IP then took 8,348 points and 309 s at ss_cold.
