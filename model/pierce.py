@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 from scipy.special import i0e, i1e
 
@@ -58,3 +60,136 @@ def amplitude_for_phase_noise(phase_noise_dbc, offset, frequency, quality, c1, c
     total = c3 + c1 * c2 / (c1 + c2)
     return (math.sqrt(BOLTZMANN * kelvin * (1 + gamma) / (noise * quality * omega * total))
             * c1 / (c1 + c2) * omega / (2 * math.pi * offset))
+
+
+def phase_noise(amplitude, offset, frequency, quality, c1, c2, c3, gamma, kelvin):
+    """Phase noise in dBc/Hz at the offset for a peak gate amplitude, the inverse of amplitude_for_phase_noise."""
+    if not amplitude > 0:
+        raise ValueError(f"the amplitude {amplitude} is not positive")
+    omega = 2 * math.pi * frequency
+    total = c3 + c1 * c2 / (c1 + c2)
+    carrier = amplitude * (c1 + c2) / c1 * 2 * math.pi * offset / omega
+    return 10 * math.log10(BOLTZMANN * kelvin * (1 + gamma) / (quality * omega * total) / carrier ** 2)
+
+
+def effective_quality(frequency, gm_critical, c1, c2, c3):
+    """Coil Q at which the closed form gives the network's Gmcrit, so that every loss of the network counts once."""
+    if not gm_critical > 0:
+        raise ValueError(f"Gmcrit {gm_critical} is not positive")
+    return gmcrit(frequency, 1.0, c1, c2, c3) / gm_critical
+
+
+def figure_of_merit(phase_noise_dbc, frequency, offset, power):
+    """Oscillator figure of merit in dBc/Hz: phase noise less 20 log10(f0 / offset), plus the power in dBm."""
+    if not power > 0:
+        raise ValueError(f"the power {power} is not positive")
+    return phase_noise_dbc - 20 * math.log10(frequency / offset) + 10 * math.log10(power / 1e-3)
+
+
+# small-signal network
+
+def coil_admittance(frequency, inductance, resistance):
+    return 1 / (resistance + 2j * math.pi * frequency * inductance)
+
+
+def tank(c1, g1, c2, g2, c3, g3):
+    """Passive two-port of shunt C1, G1 at the gate, C2, G2 at the drain and C3, G3 across, as Y(frequency)."""
+    def admittance(frequency):
+        omega = 2 * math.pi * frequency
+        gate = g1 + 1j * omega * c1
+        drain = g2 + 1j * omega * c2
+        across = g3 + 1j * omega * c3
+        return np.array([[gate + across, -across], [-across, drain + across]])
+    return admittance
+
+
+def needed_gm(passive, inductance, resistance, frequency):
+    """The gm from gate to drain that makes det(Y) vanish at the frequency, complex in general."""
+    y = np.asarray(passive(frequency), dtype=complex)
+    if y.shape != (2, 2) or not np.all(np.isfinite(y)):
+        raise ValueError(f"the passive two-port at {frequency:g} Hz is not a finite 2 x 2 matrix")
+    coil = coil_admittance(frequency, inductance, resistance)
+    y = y + coil * np.array([[1, -1], [-1, 1]])
+    return (y[0, 0] * y[1, 1] - y[0, 1] * y[1, 0]) / y[0, 1]
+
+
+def oscillation(passive, inductance, resistance, low, high, points=801):
+    """(frequency, Gmcrit) of the Pierce network: the frequency in low to high at which det(Y + gm) = 0 holds
+    with a real, positive gm from gate to drain, and that gm. Where several do, the least gm wins."""
+    if not 0 < low < high:
+        raise ValueError(f"the band {low:g} to {high:g} Hz is empty")
+    grid = np.linspace(low, high, points)
+    imaginary = np.array([needed_gm(passive, inductance, resistance, frequency).imag for frequency in grid])
+    found = []
+    for index in np.flatnonzero(np.sign(imaginary[:-1]) != np.sign(imaginary[1:])):
+        frequency = brentq(lambda value: needed_gm(passive, inductance, resistance, value).imag,
+                           grid[index], grid[index + 1], xtol=1e-3, rtol=1e-13)
+        gm = needed_gm(passive, inductance, resistance, frequency).real
+        if gm > 0:
+            found.append((gm, frequency))
+    if not found:
+        raise ValueError(f"the network has no oscillation with a positive gm between {low:g} and {high:g} Hz")
+    gm, frequency = min(found)
+    return frequency, gm
+
+
+# large-signal amplitude from a transfer curve
+
+def transfer_curve(voltage, current):
+    """Monotone interpolant of a tabulated drain current against gate voltage, after checking the table."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if voltage.ndim != 1 or voltage.shape != current.shape or len(voltage) < 8:
+        raise ValueError("the transfer curve needs two equal columns of at least 8 points")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise ValueError("the transfer curve holds a value that is not finite")
+    if not np.all(np.diff(voltage) > 0):
+        raise ValueError("the gate voltage of the transfer curve does not rise from row to row")
+    if not np.all(np.diff(current) >= 0) or not current[-1] > current[0]:
+        raise ValueError("the drain current of the transfer curve does not rise with the gate voltage")
+    return PchipInterpolator(voltage, current, extrapolate=False)
+
+
+def harmonics(curve, centre, amplitude, points=512):
+    """(mean, fundamental) of the drain current for a gate voltage centre + amplitude cos(theta)."""
+    theta = 2 * math.pi * (np.arange(points) + 0.5) / points
+    current = curve(centre + amplitude * np.cos(theta))
+    if not np.all(np.isfinite(current)):
+        raise ValueError(f"the swing {centre:g} +- {amplitude:g} V leaves the transfer curve")
+    return float(current.mean()), float(2 * np.mean(current * np.cos(theta)))
+
+
+def large_signal(voltage, current, bias, gm_critical):
+    """(amplitude, centre): the peak gate amplitude and the mean gate voltage at which the drain current of the
+    tabulated transfer curve averages the bias current and its fundamental equals Gmcrit times the amplitude.
+    The amplitude is 0 where the curve's gm at the bias falls short of Gmcrit."""
+    curve = transfer_curve(voltage, current)
+    low, high = float(voltage[0]), float(voltage[-1])
+    if not current[0] < bias < current[-1]:
+        raise ValueError(f"the bias current {bias:g} A lies outside the transfer curve")
+
+    def centre(amplitude):
+        return brentq(lambda value: harmonics(curve, value, amplitude)[0] - bias,
+                      low + amplitude, high - amplitude, xtol=1e-12, rtol=1e-13)
+
+    # Take the small-signal gm at the bias point to see whether the circuit starts at all.
+    rest = centre(0.0)
+    if curve.derivative()(rest) <= gm_critical:
+        return 0.0, rest
+
+    def balance(amplitude):
+        return harmonics(curve, centre(amplitude), amplitude)[1] - gm_critical * amplitude
+
+    # Widen the search until the fundamental falls short, staying inside the curve.
+    widest = (high - low) / 2
+    top = min(1e-3, widest / 4)
+    while balance(top) > 0:
+        if top >= widest * 0.95:
+            raise ValueError("the amplitude runs off the transfer curve; sweep the gate further")
+        top = min(2 * top, widest * 0.95)
+        try:
+            centre(top)
+        except ValueError:
+            raise ValueError("the amplitude runs off the transfer curve; sweep the gate further") from None
+    amplitude = brentq(balance, 1e-9, top, xtol=1e-12, rtol=1e-12)
+    return amplitude, centre(amplitude)

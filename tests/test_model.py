@@ -4,7 +4,9 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import pierce
@@ -60,3 +62,161 @@ def test_amplitude_inverts_bias():
         bias = pierce.bias_for_amplitude(amplitude, 11e-3, 2.7, 0.02586)
         assert pierce.amplitude_for_bias(bias, 11e-3, 2.7, 0.02586) == pytest.approx(amplitude, rel=1e-6)
     assert pierce.amplitude_for_bias(0.5e-3, 11e-3, 2.7, 0.02586) == 0.0
+
+
+# Coil of the benches: 2.932 nH with the series loss of Q = 10 at 2.40 GHz
+COIL_H = 2.932e-9
+COIL_OHMS = 4.4214
+
+
+def determinant(c1, c2, c3, frequency, gm):
+    """det(Y) of the Pierce network with gm from gate to drain, written out node by node."""
+    omega = 2 * math.pi * frequency
+    coil = 1 / (COIL_OHMS + 1j * omega * COIL_H)
+    across = 1j * omega * c3 + coil
+    return np.linalg.det(np.array([[1j * omega * c1 + across, -across],
+                                   [gm - across, 1j * omega * c2 + across]]))
+
+
+def test_network_with_equal_capacitors():
+    print("model: network of C1 = C2 = C3 = 1 pF with the Q = 10 coil")
+    frequency, gm = pierce.oscillation(pierce.tank(C, 0, C, 0, C, 0), COIL_H, COIL_OHMS, 1.5e9, 3.5e9)
+    assert frequency == pytest.approx(2.425e9, rel=1e-3)
+    assert gm == pytest.approx(9.65e-3, rel=1e-3)
+    scale = (2 * math.pi * frequency * C) ** 2
+    assert abs(determinant(C, C, C, frequency, gm)) < 1e-9 * scale
+    assert abs(determinant(C, C, C, frequency, 1.01 * gm)) > 1e-4 * scale
+    assert abs(determinant(C, C, C, 1.001 * frequency, gm)) > 1e-4 * scale
+
+
+def test_network_lossless_limit():
+    print("model: network against the closed forms as the coil's loss vanishes")
+    for quality, tolerance in ((1e3, 1e-4), (1e4, 1e-4)):
+        ohms = 2 * math.pi * F0 * COIL_H / quality
+        frequency, gm = pierce.oscillation(pierce.tank(C, 0, C, 0, C, 0), COIL_H, ohms, 1.5e9, 3.5e9)
+        closed = 1 / (2 * math.pi * math.sqrt(COIL_H * 1.5 * C))
+        assert frequency == pytest.approx(closed, rel=tolerance)
+        assert gm == pytest.approx(pierce.gmcrit(closed, quality, C, C, C), rel=tolerance)
+
+
+def test_network_shunt_loss_raises_gmcrit():
+    print("model: a gate-side conductance adds to Gmcrit")
+    _, bare = pierce.oscillation(pierce.tank(C, 0, C, 0, C, 0), COIL_H, COIL_OHMS, 1.5e9, 3.5e9)
+    _, lossy = pierce.oscillation(pierce.tank(C, 1e-3, C, 0, C, 0), COIL_H, COIL_OHMS, 1.5e9, 3.5e9)
+    assert lossy > bare + 0.5e-3
+
+
+def test_network_without_oscillation_fails():
+    print("model: a band with no oscillation")
+    with pytest.raises(ValueError):
+        pierce.oscillation(pierce.tank(C, 0, C, 0, C, 0), COIL_H, COIL_OHMS, 3.0e9, 3.5e9)
+    with pytest.raises(ValueError):
+        pierce.oscillation(pierce.tank(C, 0, C, 0, C, 0), COIL_H, COIL_OHMS, 3.0e9, 2.0e9)
+    with pytest.raises(ValueError):
+        pierce.oscillation(lambda frequency: np.full((2, 2), np.nan), COIL_H, COIL_OHMS, 2.0e9, 3.0e9)
+
+
+def test_phase_noise_inverts_amplitude():
+    print("model: -112.37 dBc/Hz back from the example's 100.058 mV")
+    assert pierce.phase_noise(100.058e-3, 1e6, F0, Q, C, C, C, 1.2, 300) == pytest.approx(-112.37, abs=0.01)
+    assert pierce.phase_noise(200.116e-3, 1e6, F0, Q, C, C, C, 1.2, 300) == pytest.approx(-112.37 - 6.02, abs=0.01)
+    with pytest.raises(ValueError):
+        pierce.phase_noise(0.0, 1e6, F0, Q, C, C, C, 1.2, 300)
+
+
+def test_effective_quality():
+    print("model: Q of the example from its Gmcrit, and half the Q from twice the Gmcrit")
+    assert pierce.effective_quality(F0, 9.048e-3, C, C, C) == pytest.approx(10, rel=TOLERANCE)
+    assert pierce.effective_quality(F0, 2 * 9.048e-3, C, C, C) == pytest.approx(5, rel=TOLERANCE)
+
+
+def test_figure_of_merit():
+    print("model: FoM of -112.37 dBc/Hz at 2.4 GHz and 1 mW, then 2 mW")
+    assert pierce.figure_of_merit(-112.37, F0, 1e6, 1e-3) == pytest.approx(-112.37 - 67.604, abs=1e-3)
+    assert pierce.figure_of_merit(-112.37, F0, 1e6, 2e-3) == pytest.approx(-112.37 - 67.604 + 3.010, abs=1e-3)
+    with pytest.raises(ValueError):
+        pierce.figure_of_merit(-112.37, F0, 1e6, 0.0)
+
+
+def test_curve_of_exponential_device_gives_bessel():
+    print("model: current balance on an exponential device against the Bessel ratio")
+    thermal = UT_EXAMPLE
+    voltage = np.linspace(-0.2, 0.6, 1601)
+    current = 1e-9 * np.exp(voltage / (N * thermal))
+    for bias in (360e-6, 559.995e-6, 1e-3):
+        amplitude, _ = pierce.large_signal(voltage, current, bias, 9.048e-3)
+        assert amplitude == pytest.approx(pierce.amplitude_for_bias(bias, 9.048e-3, N, thermal), rel=TOLERANCE)
+    amplitude, _ = pierce.large_signal(voltage, current, 559.995e-6, 9.048e-3)
+    assert amplitude == pytest.approx(100.058e-3, rel=TOLERANCE)
+
+
+def test_curve_of_square_law_device():
+    print("model: current balance on a square-law device that never cuts off")
+    # K (Vov + V cos)^2 averages K (Vov^2 + V^2 / 2) with a fundamental 2 K Vov V, so V^2 = 2 (Ib / K - (Gmcrit / 2 K)^2).
+    gain, threshold, bias, gm_critical = 0.05, 0.3, 0.6e-3, 10e-3
+    voltage = np.linspace(0, 1, 2001)
+    current = gain * np.clip(voltage - threshold, 0, None) ** 2
+    amplitude, centre = pierce.large_signal(voltage, current, bias, gm_critical)
+    assert amplitude == pytest.approx(math.sqrt(2 * (bias / gain - (gm_critical / (2 * gain)) ** 2)), rel=1e-6)
+    assert centre - threshold == pytest.approx(gm_critical / (2 * gain), rel=1e-6)
+
+
+def test_curve_below_gmcrit_does_not_start():
+    print("model: no amplitude where the gm at the bias falls short of Gmcrit")
+    voltage = np.linspace(-0.2, 0.6, 801)
+    current = 1e-9 * np.exp(voltage / (N * UT_EXAMPLE))
+    assert pierce.large_signal(voltage, current, 250e-6, 9.048e-3)[0] == 0.0
+
+
+def test_curve_garbled_fails():
+    print("model: a short, falling, unsorted or broken transfer curve")
+    voltage = np.linspace(0, 1, 101)
+    current = 1e-3 * voltage ** 2
+    for bad_voltage, bad_current in ((voltage[:5], current[:5]), (voltage, current[::-1]), (voltage[::-1], current),
+                                     (voltage, np.where(voltage > 0.5, np.nan, current)), (voltage, current[:-1])):
+        with pytest.raises(ValueError):
+            pierce.large_signal(bad_voltage, bad_current, 0.2e-3, 1e-3)
+    with pytest.raises(ValueError):
+        pierce.large_signal(voltage, current, 2e-3, 1e-3)
+
+
+def test_curve_running_off_the_table_fails():
+    print("model: an amplitude beyond the swept gate voltage")
+    voltage = np.linspace(0, 0.6, 601)
+    current = 1e-9 * np.exp(voltage / (N * UT_EXAMPLE))
+    with pytest.raises(ValueError):
+        pierce.large_signal(voltage, current, 3e-3, 9.048e-3)
+
+
+# sEKV device of sg13_lv's weak-inversion slope, in saturation with its source at 0 V
+EKV_SLOPE = 1.22
+EKV_THERMAL = pierce.thermal_voltage(300)
+EKV_SPECIFIC = 1e-3
+EKV_MARGIN = 1.45
+
+
+def ekv_current(voltage):
+    return EKV_SPECIFIC * np.log1p(np.exp(voltage / (2 * EKV_SLOPE * EKV_THERMAL))) ** 2
+
+
+# The current balance on the sEKV curve stays within 3 % of the Bessel ratio with n_eff at gm = 1.45 Gmcrit
+# (-0.4, -1.2 and -2.2 % at IC 0.1, 1 and 4), while the Bessel ratio with n over-predicts by 10, 21 and 27 %.
+@pytest.mark.parametrize("inversion", [0.1, 1.0, 4.0])
+def test_ekv_device_follows_effective_slope(inversion):
+    print(f"model: sEKV device with n = {EKV_SLOPE} at IC {inversion}, gm = {EKV_MARGIN} Gmcrit")
+    voltage = np.linspace(-1.0, 1.5, 5001)
+    current = ekv_current(voltage)
+    bias = inversion * EKV_SPECIFIC
+    gate = brentq(lambda value: ekv_current(value) - bias, -1.0, 1.0, xtol=1e-12)
+    step = 1e-6
+    gm = (ekv_current(gate + step) - ekv_current(gate - step)) / (2 * step)
+    effective = bias / (gm * EKV_THERMAL)
+    gm_critical = gm / EKV_MARGIN
+    amplitude, _ = pierce.large_signal(voltage, current, bias, gm_critical)
+    with_effective = pierce.amplitude_for_bias(bias, gm_critical, effective, EKV_THERMAL)
+    with_slope = pierce.amplitude_for_bias(bias, gm_critical, EKV_SLOPE, EKV_THERMAL)
+    print(f"  n_eff {effective:.3f}: curve {amplitude * 1e3:.2f} mV, Bessel with n_eff {with_effective * 1e3:.2f} mV, "
+          f"with n {with_slope * 1e3:.2f} mV")
+    assert effective > EKV_SLOPE
+    assert with_effective == pytest.approx(amplitude, rel=0.03)
+    assert with_slope > 1.08 * amplitude
