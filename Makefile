@@ -3,7 +3,7 @@
 CELLS := pierce_core cap_bank bias_dac lo_buffer
 LAYOUTS := pierce_core cap_bank bias_dac osc_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := osc dac core_op core_noise bank bias buffer layout_rules
+BENCHES := osc dac core_op core_noise bank bias buffer layout_rules model
 CORNER ?= tt
 CONFIG := signoff/pavpierce.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -31,16 +31,14 @@ rsense sense 0 1 noisy=0
 xsink iref bench_vdd 0 iref_sink
 cload lo 0 100f
 
-* pins, running at the nominal code 8 and bank code 3
+* pins, running at the nominal code 8 and bank code {bank_code}
 rbias_en vdd bias_en 1k
 rosc_en vdd osc_en 1k
 rdac3 vdd dac3 1k
 rdac2 dac2 0 1k
 rdac1 dac1 0 1k
 rdac0 dac0 0 1k
-rbank2 bank2 0 1k
-rbank1 vdd bank1 1k
-rbank0 vdd bank0 1k
+{bank_pins}
 
 * the core alone, fed by a noiseless current set to the same drain current
 xalone alone_g alone_d 0 pierce_core
@@ -93,8 +91,8 @@ print id_ua id_alone_ua gm_ms noise_full_a2 noise_alone_a2 gamma_core gamma_eq d
 """
 
 
-def main():
-    told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+def measure(told, bank_code=3):
+    """{name: value} of the drain noise run at the corner of told, at the nominal DAC code and the bank code."""
     top_files = [path for path in core_op.OPTIONAL_TOP_FILES if path.is_file()] + core_op.TOP_FILES
     files = [told["netlist"], *top_files]
     fingers = core_op.core_fingers(files)
@@ -102,20 +100,28 @@ def main():
                                  "sg13_lv_nmos", "alone_g", ["alone_d", "0"])
     if len(alone) != len(fingers):
         raise netlist.NetlistError(f"the core alone has {len(alone)} fingers, the oscillator's core {len(fingers)}")
+    if bank_code not in range(8):
+        raise ValueError(f"bank code {bank_code} is not a 3-bit code")
 
     def total(paths, parameter):
         return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in paths)
 
+    bank_pins = "\n".join(f"rbank{bit} {'vdd' if (bank_code >> bit) & 1 else '0'} bank{bit} 1k" for bit in (2, 1, 0))
     folder = Path(told["dir"])
     path = folder / "core_noise.sp"
     path.write_text(DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"],
                                 includes="\n".join(f".include {name}" for name in top_files), root=ROOT, vdd=told["vdd"],
-                                ids=total(fingers, "ids"), gm=total(fingers, "gm"), gm_alone=total(alone, "gm"),
-                                ids_alone=total(alone, "ids")))
+                                bank_code=bank_code, bank_pins=bank_pins, ids=total(fingers, "ids"),
+                                gm=total(fingers, "gm"), gm_alone=total(alone, "gm"), ids_alone=total(alone, "ids")))
     values = spice_run.read_values(spice_run.run(path, folder / "core_noise.log"))
-    found = {name: spice_run.need(values, name, "core_noise") for name in (
+    return {name: spice_run.need(values, name, "core_noise") for name in (
         "id_ua", "id_alone_ua", "gm_ms", "noise_full_a2", "noise_alone_a2", "gamma_core", "gamma_eq", "dac_share_db",
         "noise_ratio_db")}
+
+
+def main():
+    told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+    found = measure(told)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     found["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in found.items():

@@ -55,8 +55,9 @@ def read_values(text):
     return found
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+def read_table(path, names, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, after the scale
+    (time, frequency or v-sweep), which must rise from row to row."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
@@ -64,7 +65,7 @@ def read_table(path, names):
     if len(lines) < 3:
         raise SimulationError(f"{path} holds fewer than two rows of data")
     header = [word.lower() for word in lines[0]]
-    wanted = ["time", *(name.lower() for name in names)]
+    wanted = [scale, *(name.lower() for name in names)]
     if header != wanted:
         raise SimulationError(f"{path} has the columns {header}, not {wanted}")
     try:
@@ -76,7 +77,7 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds a value that is not finite")
     if not np.all(np.diff(data[:, 0]) > 0):
-        raise SimulationError(f"{path}: time does not rise from row to row")
+        raise SimulationError(f"{path}: {scale} does not rise from row to row")
     return {name: data[:, column] for column, name in enumerate(wanted)}
 
 

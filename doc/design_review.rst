@@ -19,12 +19,12 @@ Findings
      - Sized by the weak-inversion Bessel law with n = 1.22 while M1 sits at IC 3.6 to 5, gm is only 1.1 to 1.2 times Gmcrit at tt and 0.98 to 1.14 at ss_hot, so the amplitude falls to 50 to 113 mV or the core does not start.
      - Breaks amplitude, start-up and model agreement
      - M1 at IC 2 or less at tt (W/L 1230), fT at least 4 f0, the nominal code chosen with n_eff = Ib/(gm UT) from M1's operating point, gm at least 1.35 Gmcrit at ss_hot.
-     - core_op bench, rows core_gm_margin and core_ft at every corner and core_inversion at tt; osc at every corner. Model agreement and the EKV pytest of the model: not built yet.
+     - core_op bench, rows core_gm_margin and core_ft at every corner and core_inversion at tt; osc at every corner. model bench, row model_agreement at every corner; tests/test_model.py runs the model on a tabulated sEKV device at IC 0.1, 1 and 4, where it agrees with the Bessel ratio only with n_eff.
    * - DR-2
      - The DAC's PMOS output injects noise at 2.4 GHz into tank_d comparable to M1's own, which moves the ss_hot phase-noise estimate from -112.3 to -108.6 dBc/Hz.
      - Removes the phase-noise margin
      - Gamma-equivalent taken from .noise of the core with the DAC steered into it and the buffer attached, the DAC's share held to 1 dB, and the source devices given most of the headroom.
-     - core_noise bench, row core_dac_noise at every corner. The model's phase noise: not built yet.
+     - core_noise bench, row core_dac_noise at every corner. model bench, which takes gamma_eq from the same .noise on osc_core and prints dac_noise_db and pn_1mhz_dbc at every corner.
    * - DR-3
      - At an 8 ps step Gear-2 reads 2.4 GHz 0.48 % low and trapezoidal integration 0.12 % low, so a reported 0.9 % error can be 1.4 %.
      - Hides a frequency miss
@@ -59,7 +59,7 @@ Findings
      - At the wcs corner bank code 3 sits at 2.32 GHz, where Gmcrit is 9.6 % higher, so a model bench with a fixed code may not oscillate.
      - Breaks the model rows at ss_hot
      - The model bench picks the code whose small-signal resonance lies nearest 2.40 GHz and fails loudly if the transistor run does not oscillate.
-     - core_op already picks its code so. The model bench: not built yet.
+     - core_op already picks its code so. The model bench picks its code from the model's own network solution with the coil, prints bank_code and amp_tran_mv, and exits non-zero when the transient does not oscillate or settle.
    * - DR-10
      - The core, bank and DAC are drawn as three separate cells with estimated capacitors between them, so the tank lines are never extracted. Lines of 0.5 ohm from each coil terminal to the core and bank raise tank loss and Gmcrit by 23 %, and the ss_hot gm margin falls from 1.35 to 1.10, while every row still passes on a netlist without them.
      - Hides a start-up and amplitude miss after layout
@@ -124,7 +124,7 @@ The first cut was read against its netlists, the typical transient and the bank 
      - Magic renumbers devices and splits M1 into fingers, so a bench that reads M1 by its schematic name fails on a drawn cell.
      - Breaks core_op, core_noise and the model once drawn
      - M1's gm is taken from the two-port Y at tank_g and tank_d (Y21 - Y12). Where a bench needs M1's current, it finds M1's fingers in the netlist by their nets (gate on tank_g, channel from tank_d to vss), not by name.
-     - core_op and core_noise as command benches on the extracted cells; tests/test_netlist.py.
+     - core_op, core_noise and the model bench as command benches on the extracted cells; tests/test_netlist.py.
    * - DR-17
      - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so a 40 um NMOS strip tied at one end passes. A Metal2 line 0.20 um from its neighbour breaks the plain spacing too, so it proves nothing about the wide-line rule.
      - Lets a latch-up hazard ship; a fault that shows nothing

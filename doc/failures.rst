@@ -166,6 +166,23 @@ Supply-dependent loading from the Miller effect
 Duty cycle at ss_cold
    Unequal finger widths in the two inverters (7 um against 4 um) gave a duty cycle of 23 % at ss_cold, because VT moves with finger width. The finger widths were matched.
 
+Model
+-----
+
+These figures are from the model bench on osc_core extracted with resistance, beside the drawn leaves, unless an entry says otherwise.
+
+Bessel ratio with n_eff below the transistors
+   At tt the Bessel ratio with n_eff = 2.77 gave 157.6 mV where the transistor run gave 186.9 mV, 15.7 % low against the 15 % of model_agreement, and 15.3 % low at ss_hot. M1 sits near IC 1.4, where its transfer curve rises more gently than an exponential, so its fundamental current compresses less than the Bessel ratio assumes. The model now balances the currents on M1's own transfer curve, swept on the drawn pierce_core at the corner, and the Bessel figure is printed beside it. The curve gives 164.8 mV at tt (11.8 % low) and 156.7 mV at ss_hot (10.6 % low).
+
+File name taken for a variable
+   ``wrdata tank_code$code.txt`` failed with "code.txt: no such variable", because ngspice reads the dot as part of the variable's name. The tank tables are written without an extension.
+
+Complex tank table
+   The capacitances divided by omega came out complex, since an .ac plot's frequency vector is complex, and wrdata wrote two columns for each, so the reader refused the table. omega is taken from the real part of the frequency.
+
+Amplitude search ran off the curve
+   The current balance doubled its upper bound until the fundamental fell short, and at DAC codes 12 to 15 the doubled swing (about 0.48 V) left the swept gate range, although the answer (265 to 337 mV at tt) lay inside it. The bound now grows by a quarter at a time, and where the next step would leave the curve it is bisected to the widest swing that the curve holds.
+
 Benches
 -------
 

@@ -165,6 +165,8 @@ def large_signal(voltage, current, bias, gm_critical):
     The amplitude is 0 where the curve's gm at the bias falls short of Gmcrit."""
     curve = transfer_curve(voltage, current)
     low, high = float(voltage[0]), float(voltage[-1])
+    if high - low < 4e-3:
+        raise ValueError("the transfer curve spans less than 4 mV of gate voltage")
     if not current[0] < bias < current[-1]:
         raise ValueError(f"the bias current {bias:g} A lies outside the transfer curve")
 
@@ -180,16 +182,25 @@ def large_signal(voltage, current, bias, gm_critical):
     def balance(amplitude):
         return harmonics(curve, centre(amplitude), amplitude)[1] - gm_critical * amplitude
 
-    # Widen the search until the fundamental falls short, staying inside the curve.
-    widest = (high - low) / 2
-    top = min(1e-3, widest / 4)
-    while balance(top) > 0:
-        if top >= widest * 0.95:
-            raise ValueError("the amplitude runs off the transfer curve; sweep the gate further")
-        top = min(2 * top, widest * 0.95)
+    def feasible(amplitude):
         try:
-            centre(top)
+            centre(amplitude)
         except ValueError:
-            raise ValueError("the amplitude runs off the transfer curve; sweep the gate further") from None
+            return False
+        return True
+
+    # Widen the search until the fundamental falls short, and stop at the widest swing the curve holds.
+    top = 1e-3
+    while balance(top) > 0:
+        wider = 1.25 * top
+        if not feasible(wider):
+            inside, outside = top, wider
+            for _ in range(40):
+                middle = (inside + outside) / 2
+                inside, outside = (middle, outside) if feasible(middle) else (inside, middle)
+            if balance(inside) > 0:
+                raise ValueError("the amplitude runs off the transfer curve; sweep the gate further")
+            wider = inside
+        top = wider
     amplitude = brentq(balance, 1e-9, top, xtol=1e-12, rtol=1e-12)
     return amplitude, centre(amplitude)

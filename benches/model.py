@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+# Pierce model bench
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import core_noise
+import core_op
+import netlist
+import osc
+import spice_run
+import waveform
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import pierce
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 2.40e9
+OFFSET_HZ = 1e6
+COIL_H = 2.932e-9
+COIL_OHMS = 4.4214
+NOMINAL_DAC = 8
+BANK_CODES = range(8)
+PLOT_CODES = range(4, 16)
+AC_POINTS = 161
+AC_BAND = (2.0e9, 2.8e9)
+TANK_NAMES = ["tank_c1", "tank_c2", "tank_c3", "tank_g1", "tank_g2", "tank_g3", "tank_gm"]
+
+# M1's transfer curve: the drawn leaf's gate swept about its operating point, the drain held there
+SWEEP_VOLTS = 0.5
+SWEEP_STEP = 0.005
+
+# The slope factor in weak inversion is read where the curve lies between these shares of the bias current,
+# below the onset of moderate inversion and above the junction leakage at the drain.
+WEAK_SHARES = (1e-5, 1e-3)
+
+# The transient only reads an amplitude, so its step is coarser than the osc bench's 4 ps. MODEL_STEP_PS may set
+# another step for a convergence check outside CI.
+STEP = 10e-12
+POINT_LIMIT = 8_000
+SETTLED_PCT = 2.0
+
+TANK_DECK = """* tank per bank code and operating point per DAC code at {corner}
+.include {header}
+.include {netlist}
+{includes}
+.include {root}/benches/parts.spice
+
+* supplies
+vsupply vdd 0 {vdd}
+vbench bench_vdd 0 {vdd}
+
+* oscillator, coil, reference and load
+xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce
+xcoil tank_g tank_d coil
+xsink iref bench_vdd 0 iref_sink
+cload lo 0 100f
+
+* pins through 1 kohm, enabled, at DAC code {dac_code}
+rbias_en vdd bias_en 1k
+rosc_en vdd osc_en 1k
+{pins}
+
+* test currents for the tank's two-port
+itest_g 0 tank_g dc 0 ac 1
+itest_d 0 tank_d dc 0 ac 0
+
+* die temperature as a node
+btemp temp_c 0 v=temper
+rtemp temp_c 0 1meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach code {bank_codes}
+  let level2 = floor($code / 4) * {vdd}
+  let level1 = (floor($code / 2) - 2 * floor($code / 4)) * {vdd}
+  let level0 = ($code - 2 * floor($code / 2)) * {vdd}
+  alter vbank2 dc = $&level2
+  alter vbank1 dc = $&level1
+  alter vbank0 dc = $&level0
+  op
+  let op_id = {ids}
+  let op_gds = {gds}
+  let op_gate = v(tank_g)
+  let op_drain = v(tank_d)
+  let op_idd = -i(vsupply)
+  let op_celsius = v(temp_c)
+  echo "op_id_bank$code = $&op_id"
+  echo "op_gds_bank$code = $&op_gds"
+  echo "op_gate_bank$code = $&op_gate"
+  echo "op_drain_bank$code = $&op_drain"
+  echo "op_idd_bank$code = $&op_idd"
+  echo "op_celsius_bank$code = $&op_celsius"
+
+  alter itest_g acmag = 1
+  alter itest_d acmag = 0
+  ac lin {ac_points} {ac_low} {ac_high}
+  set gate_plot = $curplot
+  alter itest_g acmag = 0
+  alter itest_d acmag = 1
+  ac lin {ac_points} {ac_low} {ac_high}
+  let z11 = {{$gate_plot}}.v(tank_g)
+  let z21 = {{$gate_plot}}.v(tank_d)
+  let z12 = v(tank_g)
+  let z22 = v(tank_d)
+  let zdet = z11 * z22 - z12 * z21
+  let y11 = z22 / zdet
+  let y12 = -z12 / zdet
+  let y21 = -z21 / zdet
+  let y22 = z11 / zdet
+
+  * Take the bench's coil out of Y, and M1's gm with it, to leave the tank's capacitances and losses.
+  let omega = 2 * pi * real(frequency)
+  let coil = 1 / ({coil_ohms} + j(omega * {coil_h}))
+  let shunt_g = y11 + y12
+  let shunt_d = y22 + y12
+  let across = -(y12 + coil)
+  let tank_c1 = imag(shunt_g) / omega
+  let tank_c2 = imag(shunt_d) / omega
+  let tank_c3 = imag(across) / omega
+  let tank_g1 = real(shunt_g)
+  let tank_g2 = real(shunt_d)
+  let tank_g3 = real(across)
+  let tank_gm = real(y21 - y12)
+  wrdata tank_code$code {tank_names}
+end
+
+* Step the DAC at bank code 3 for the model's amplitude per code.
+alter vbank2 dc = 0
+alter vbank1 dc = {vdd}
+alter vbank0 dc = {vdd}
+foreach dac {dac_codes}
+  let level3 = floor($dac / 8) * {vdd}
+  let level2 = (floor($dac / 4) - 2 * floor($dac / 8)) * {vdd}
+  let level1 = (floor($dac / 2) - 2 * floor($dac / 4)) * {vdd}
+  let level0 = ($dac - 2 * floor($dac / 2)) * {vdd}
+  alter vdac3 dc = $&level3
+  alter vdac2 dc = $&level2
+  alter vdac1 dc = $&level1
+  alter vdac0 dc = $&level0
+  op
+  let op_id = {ids}
+  echo "op_id_dac$dac = $&op_id"
+end
+.endc
+.end
+"""
+
+CURVE_DECK = """* transfer curve of M1 in the drawn pierce_core at {corner}
+.include {header}
+.include {netlist}
+
+xcore gate drain 0 pierce_core
+vgate gate 0 dc {gate}
+vdrain drain 0 dc {drain}
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate {low} {high} {step}
+let drain_current = -i(vdrain)
+wrdata curve.txt drain_current
+.endc
+.end
+"""
+
+
+def pins(dac_code, supply):
+    lines = []
+    for bit in (3, 2, 1, 0):
+        lines += [f"vdac{bit} dac{bit}_drive 0 dc {supply if (dac_code >> bit) & 1 else 0}",
+                  f"rdac{bit} dac{bit}_drive dac{bit} 1k"]
+    for bit in (2, 1, 0):
+        lines += [f"vbank{bit} bank{bit}_drive 0 dc 0", f"rbank{bit} bank{bit}_drive bank{bit} 1k"]
+    return "\n".join(lines)
+
+
+def tank_deck(told, fingers, top_files):
+    def total(parameter):
+        return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in fingers)
+    return TANK_DECK.format(
+        corner=told["corner"], header=told["header"], netlist=told["netlist"], root=ROOT, vdd=told["vdd"],
+        includes="\n".join(f".include {path}" for path in top_files), dac_code=NOMINAL_DAC,
+        pins=pins(NOMINAL_DAC, told["vdd"]), bank_codes=" ".join(str(code) for code in BANK_CODES),
+        dac_codes=" ".join(str(code) for code in PLOT_CODES), ids=total("ids"), gds=total("gds"),
+        ac_points=AC_POINTS, ac_low=f"{AC_BAND[0]:g}", ac_high=f"{AC_BAND[1]:g}", coil_ohms=COIL_OHMS,
+        coil_h=COIL_H, tank_names=" ".join(TANK_NAMES))
+
+
+def passive(table):
+    """The tank's two-port as Y(frequency), interpolated from one bank code's table."""
+    frequency = table["frequency"]
+
+    def admittance(point):
+        if not frequency[0] <= point <= frequency[-1]:
+            raise ValueError(f"{point:g} Hz lies outside the tank's table")
+        values = {name: float(np.interp(point, frequency, table[name])) for name in TANK_NAMES}
+        return pierce.tank(values["tank_c1"], values["tank_g1"], values["tank_c2"], values["tank_g2"],
+                           values["tank_c3"], values["tank_g3"])(point)
+    return admittance
+
+
+def at(table, name, frequency):
+    return float(np.interp(frequency, table["frequency"], table[name]))
+
+
+def solve_codes(tables):
+    """{code: (frequency, Gmcrit)} of the model's network with the bench's coil at every bank code."""
+    return {code: pierce.oscillation(passive(table), COIL_H, COIL_OHMS, table["frequency"][0], table["frequency"][-1])
+            for code, table in tables.items()}
+
+
+def slope_floor(voltage, current, thermal, bias):
+    """Least slope factor 1 / (UT dln(Id)/dVg) where the curve lies in the weak-inversion window of the bias."""
+    voltage, current = np.asarray(voltage, float), np.asarray(current, float)
+    inside = (current > WEAK_SHARES[0] * bias) & (current < WEAK_SHARES[1] * bias)
+    if inside.sum() < 3:
+        raise ValueError("the transfer curve holds fewer than 3 points in weak inversion")
+    slope = np.gradient(np.log(np.clip(current, 1e-30, None)), voltage)
+    found = 1 / (thermal * slope[inside])
+    if not np.all(found > 0):
+        raise ValueError("the transfer curve falls in weak inversion")
+    return float(found.min())
+
+
+def agreement(model, transistors):
+    """(magnitude, signed) error of the model's amplitude against the transistors' in %."""
+    if not transistors > 0:
+        raise ValueError(f"the transistor amplitude {transistors:g} V is not positive")
+    signed = 100 * (model - transistors) / transistors
+    return abs(signed), signed
+
+
+def settled_amplitude(data, start, stop, period):
+    """Peak gate amplitude over the window, or a MeasureError if the gate does not swing or still moves."""
+    time, gate = data["time"], data["v(tank_g)"]
+    amplitude = waveform.amplitude(time, gate, start, stop, period)
+    if amplitude < 0.01:
+        raise waveform.MeasureError(f"the gate swings by {amplitude * 1e3:.2f} mV, so the core does not oscillate")
+    middle = (start + stop) / 2
+    early = waveform.amplitude(time, gate, start, middle, period)
+    late = waveform.amplitude(time, gate, middle, stop, period)
+    drift = 100 * (late - early) / late
+    if abs(drift) > SETTLED_PCT:
+        raise waveform.MeasureError(f"the amplitude still moves by {drift:.2f} % across its window")
+    return amplitude, drift
+
+
+def step():
+    chosen = float(os.environ.get("MODEL_STEP_PS", f"{STEP * 1e12:g}")) * 1e-12
+    if not 0 < chosen <= STEP:
+        raise spice_run.SimulationError(f"MODEL_STEP_PS must lie above 0 and at most {STEP * 1e12:g}")
+    return chosen
+
+
+def run_tank(told, top_files):
+    fingers = core_op.core_fingers([told["netlist"], *top_files])
+    folder = Path(told["dir"])
+    path = folder / "model_tank.sp"
+    path.write_text(tank_deck(told, fingers, top_files))
+    print(f"model: tank and operating point of {len(fingers)} fingers at {told['corner']}", file=sys.stderr)
+    values = spice_run.read_values(spice_run.run(path, folder / "model_tank.log"))
+    tables = {code: spice_run.read_table(folder / f"tank_code{code}", TANK_NAMES, "frequency")
+              for code in BANK_CODES}
+    return values, tables
+
+
+def run_curve(told, gate, drain):
+    folder = Path(told["dir"])
+    path = folder / "model_curve.sp"
+    table = folder / "curve.txt"
+    table.unlink(missing_ok=True)
+    path.write_text(CURVE_DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"],
+                                      gate=f"{gate:.6g}", drain=f"{drain:.6g}", low=f"{gate - SWEEP_VOLTS:.6g}",
+                                      high=f"{gate + SWEEP_VOLTS:.6g}", step=f"{SWEEP_STEP:g}"))
+    print(f"model: transfer curve of M1 about {gate * 1e3:.1f} mV at {told['corner']}", file=sys.stderr)
+    spice_run.run(path, folder / "model_curve.log")
+    data = spice_run.read_table(table, ["drain_current"], "v-sweep")
+    return data["v-sweep"], data["drain_current"]
+
+
+def main():
+    told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
+    told["vdd"] = float(told["vdd"])
+    told["step"] = step()
+    top_files = [path for path in core_op.OPTIONAL_TOP_FILES if path.is_file()] + core_op.TOP_FILES
+    found = {}
+
+    # Solve the network at every bank code
+    values, tables = run_tank(told, top_files)
+    solved = solve_codes(tables)
+    code, _ = waveform.nearest({number: frequency for number, (frequency, _) in solved.items()}, TARGET_HZ)
+    frequency, gm_critical = solved[code]
+    table = tables[code]
+
+    def op(name):
+        return spice_run.need(values, f"op_{name}_bank{code}", "model_tank")
+
+    # Take M1's bias, gm and UT at the chosen code
+    current = op("id")
+    gm = at(table, "tank_gm", frequency)
+    kelvin = op("celsius") + 273.15
+    thermal = pierce.thermal_voltage(kelvin)
+    effective = current / (gm * thermal)
+    c1, c2, c3 = (at(table, name, frequency) for name in ("tank_c1", "tank_c2", "tank_c3"))
+
+    # Balance the currents on M1's own transfer curve
+    voltage, drain_current = run_curve(told, op("gate"), op("drain"))
+    amplitude, centre = pierce.large_signal(voltage, drain_current, current, gm_critical)
+    if amplitude <= 0:
+        raise ValueError(f"the model finds no oscillation at bank code {code}: gm of the curve below Gmcrit")
+    bessel = pierce.amplitude_for_bias(current, gm_critical, effective, thermal)
+    critical = pierce.icrit(gm_critical, effective, thermal)
+
+    # Read gamma and the DAC's share from the drain noise
+    print(f"model: drain noise at bank code {code} at {told['corner']}", file=sys.stderr)
+    noise = core_noise.measure(told, code)
+    quality = pierce.effective_quality(frequency, gm_critical, c1, c2, c3)
+    phase_noise = pierce.phase_noise(amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3, noise["gamma_eq"], kelvin)
+    power = told["vdd"] * op("idd")
+
+    # Run the transistors at the chosen code
+    _, data = osc.transient(told, code, push=False)
+    points = len(data["time"])
+    limit = POINT_LIMIT * STEP / told["step"]
+    if points > limit:
+        raise spice_run.SimulationError(f"the transient took {points} time points, over the bench's {limit:.0f}")
+    tran_frequency = waveform.frequency(data["time"], data["v(tank_g)"], *osc.FINAL)
+    tran_amplitude, drift = settled_amplitude(data, *osc.FINAL, 1 / tran_frequency)
+
+    found["bank_code"] = code
+    found["f0_model_mhz"] = frequency / 1e6
+    found["f0_tran_mhz"] = tran_frequency / 1e6
+    found["gmcrit_ms"] = gm_critical * 1e3
+    found["gm_ms"] = gm * 1e3
+    found["gm_over_gmcrit"] = gm / gm_critical
+    found["gm_curve_ms"] = float(pierce.transfer_curve(voltage, drain_current).derivative()(op("gate"))) * 1e3
+    found["id_ua"] = current * 1e6
+    found["icrit_ua"] = critical * 1e6
+    found["ib_over_icrit"] = current / critical
+    found["chi"] = pierce.chi(amplitude / (effective * thermal))
+    found["n_eff"] = effective
+    found["n0"] = slope_floor(voltage, drain_current, thermal, current)
+    found["ut_mv"] = thermal * 1e3
+    found["gds_us"] = op("gds") * 1e6
+    found["vgs_mv"] = op("gate") * 1e3
+    found["gate_centre_shift_mv"] = (centre - op("gate")) * 1e3
+    found["c1_ff"], found["c2_ff"], found["c3_ff"] = c1 * 1e15, c2 * 1e15, c3 * 1e15
+    found["g1_us"], found["g2_us"], found["g3_us"] = (at(table, name, frequency) * 1e6 for name in ("tank_g1", "tank_g2", "tank_g3"))
+    found["q_eff"] = quality
+    found["gamma_eq"] = noise["gamma_eq"]
+    found["gamma_core"] = noise["gamma_core"]
+    found["amp_model_mv"] = amplitude * 1e3
+    found["amp_bessel_mv"] = bessel * 1e3
+    found["amp_bessel_n0_mv"] = pierce.amplitude_for_bias(current, gm_critical, found["n0"], thermal) * 1e3
+    found["amp_tran_mv"] = tran_amplitude * 1e3
+    found["amp_tran_drift_pct"] = drift
+    found["amp_error_pct"], found["amp_error_signed_pct"] = agreement(amplitude, tran_amplitude)
+    found["amp_bessel_error_signed_pct"] = agreement(bessel, tran_amplitude)[1]
+    found["dac_noise_db"] = noise["dac_share_db"]
+    found["pn_1mhz_dbc"] = phase_noise
+    found["power_mw"] = power * 1e3
+    found["fom_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, power)
+    for number, (other_frequency, other_gm) in solved.items():
+        found[f"f_model_code{number}_mhz"] = other_frequency / 1e6
+        found[f"gmcrit_code{number}_ms"] = other_gm * 1e3
+
+    # Model the amplitude per DAC code, each at its own operating point at bank code 3
+    for dac in PLOT_CODES:
+        bias = spice_run.need(values, f"op_id_dac{dac}", "model_tank")
+        found[f"amp_model_code{dac}_mv"] = pierce.large_signal(voltage, drain_current, bias, gm_critical)[0] * 1e3
+
+    found["step_ps"] = told["step"] * 1e12
+    found["time_points"] = points
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice_run.SimulationError, waveform.MeasureError, netlist.NetlistError, ValueError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)
