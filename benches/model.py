@@ -32,7 +32,7 @@ AC_BAND = (2.0e9, 2.8e9)
 TANK_NAMES = ["tank_c1", "tank_c2", "tank_c3", "tank_g1", "tank_g2", "tank_g3", "tank_gm"]
 
 # M1's transfer curve: the drawn leaf's gate swept about its operating point, the drain held there
-SWEEP_VOLTS = 0.5
+SWEEP_VOLTS = 0.6
 SWEEP_STEP = 0.005
 
 # The slope factor in weak inversion is read where the curve lies between these shares of the bias current,

@@ -33,9 +33,15 @@ def check_log(text, what):
 def run(deck, log):
     """Run ngspice in batch mode on one deck and return its log, raising on any failure."""
     deck, log = Path(deck), Path(log)
+    # Keep stderr apart and append it after the run, because ngspice's unbuffered notes can otherwise land
+    # inside a buffered line of stdout and split a printed value.
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.PIPE, cwd=deck.parent)
     text = log.read_text(errors="replace")
+    notes = done.stderr.decode(errors="replace")
+    if notes:
+        text += "\n" + notes
+        log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
     check_log(text, deck.name)

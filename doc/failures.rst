@@ -180,8 +180,14 @@ File name taken for a variable
 Complex tank table
    The capacitances divided by omega came out complex, since an .ac plot's frequency vector is complex, and wrdata wrote two columns for each, so the reader refused the table. omega is taken from the real part of the frequency.
 
+A printed value split by a note
+   At ff_cold the operating point of DAC code 4 needed gmin stepping, and ngspice's note on stderr landed inside the buffered line "op_id_dac4 = 0.000626205" in the shared log, so the value read as missing and the bench failed. spice_run now keeps stderr apart during the run and appends it to the log afterwards, for every command bench.
+
 Amplitude search ran off the curve
    The current balance doubled its upper bound until the fundamental fell short, and at DAC codes 12 to 15 the doubled swing (about 0.48 V) left the swept gate range, although the answer (265 to 337 mV at tt) lay inside it. The bound now grows by a quarter at a time, and where the next step would leave the curve it is bisected to the widest swing that the curve holds.
+
+Gate sweep too short at ff_cold
+   At ff_cold the model's amplitude at DAC code 15 (about 349 mV about a mean gate voltage of 0.32 V) needed the gate below the sweep's lower end of -0.027 V, and the bench failed. The gate is swept 0.6 V either side of its operating point instead of 0.5 V.
 
 Benches
 -------

@@ -46,7 +46,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
     make test
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules). `make osc-half-step` reruns the oscillator at a 2 ps step. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
+`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, model). `make osc-half-step` reruns the oscillator at a 2 ps step. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
 
 ## Ports
 
@@ -100,9 +100,14 @@ The transistor amplitude is 18 % above the Bessel prediction with n_eff, because
 | dac_leaf | DC deck (`signoff/bias_dac.toml`) | the drawn DAC alone at code 8 into a source at the core's drain voltage of the corner |
 | bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency |
 | buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current |
+| model | Python command (`benches/model.py`) | the tank per bank code, M1's operating point, transfer curve and drain noise, the model's Gmcrit, amplitude and phase noise at the code nearest 2.40 GHz, and one transient there at a 10 ps step |
 | layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, per drawn cell and worst (LU.b) |
 
 Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s. On the first cut an osc run at a corner took 88 to 91 s of CPU, a mismatch sample 77 to 79 s, and each of the other benches 6 s or less (bias 4.2 to 5.4 s, buffer 3.3 to 3.5 s, core_op 1.3 to 1.7 s, the others under 1 s). With the rebuilt DAC, whose schematic holds 16 rppd segments, the osc run at tt took 122 s, a mismatch sample 105 to 124 s, and bias 5.9 to 7.0 s.
+
+## Model
+
+`model/pierce.py` holds the Pierce equations of "Low-power radio design for the IoT", Exercise 10, Problem 1, tested on its worked example, and three additions for the design. It solves the small-signal network (coil, tank capacitances and losses at the ports) for f0 and Gmcrit, finds the gate amplitude from M1's own tabulated transfer curve by balancing the mean drain current against Ib and its fundamental against Gmcrit times the amplitude, and estimates phase noise from kT, gamma, the effective tank Q and the capacitive divider. The model bench (`make model CORNER=...`) feeds it from simulations at the corner on osc_core extracted with resistance: the tank per bank code and M1's operating point, a .dc sweep of the drawn pierce_core, and the .noise of the core with the DAC and buffer attached. It picks the bank code whose network lies nearest 2.40 GHz and runs one transistor transient there for the model_agreement row. M1's output conductance stays in the network's drain-side loss and the sweep holds the drain at its operating point, so it is counted once. `doc/porting.rst` compares the worked example's weak-inversion assumptions with sg13_lv.
 
 ## Layout
 
