@@ -186,6 +186,9 @@ A printed value split by a note
 Amplitude search ran off the curve
    The current balance doubled its upper bound until the fundamental fell short, and at DAC codes 12 to 15 the doubled swing (about 0.48 V) left the swept gate range, although the answer (265 to 337 mV at tt) lay inside it. The bound now grows by a quarter at a time, and where the next step would leave the curve it is bisected to the widest swing that the curve holds.
 
+C2 side fault checked by hand
+   The C2 side fault (c2_side_slip) was checked by applying its patch to a copy of the project, rebuilding the layouts and running core_op at the four corners. core_balance missed at every corner (20.2, 20.9, 21.3 and 19.0 % against 5 %), core_gm_margin only at ss_hot (1.334), and the small-signal code moved from 3 to 5 at tt with Gmcrit from 10.97 to 11.36 mS. signoff's faults group was started once but was stopped, because its clean pass ran every spec row, the osc transient included.
+
 Gate sweep too short at ff_cold
    At ff_cold the model's amplitude at DAC code 15 (about 349 mV about a mean gate voltage of 0.32 V) needed the gate below the sweep's lower end of -0.027 V, and the bench failed. The gate is swept 0.6 V either side of its operating point instead of 0.5 V.
 
