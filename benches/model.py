@@ -31,7 +31,8 @@ AC_POINTS = 161
 AC_BAND = (2.0e9, 2.8e9)
 TANK_NAMES = ["tank_c1", "tank_c2", "tank_c3", "tank_g1", "tank_g2", "tank_g3", "tank_gm"]
 
-# M1's transfer curve: the drawn leaf's gate swept about its operating point, the drain held there
+# M1's transfer curve: the drawn leaf's gate swept about its operating point. The drain is held there, because
+# M1's output conductance already sits in the network's G2 and must not be counted again in the trajectory.
 SWEEP_VOLTS = 0.6
 SWEEP_STEP = 0.005
 
