@@ -33,9 +33,15 @@ def check_log(text, what):
 def run(deck, log):
     """Run ngspice in batch mode on one deck and return its log, raising on any failure."""
     deck, log = Path(deck), Path(log)
+    # Keep stderr apart and append it after the run, because ngspice's unbuffered notes can otherwise land
+    # inside a buffered line of stdout and split a printed value.
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.PIPE, cwd=deck.parent)
     text = log.read_text(errors="replace")
+    notes = done.stderr.decode(errors="replace")
+    if notes:
+        text += "\n" + notes
+        log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
     check_log(text, deck.name)
@@ -55,8 +61,9 @@ def read_values(text):
     return found
 
 
-def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+def read_table(path, names, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, after the scale
+    (time, frequency or v-sweep), which must rise from row to row."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
@@ -64,7 +71,7 @@ def read_table(path, names):
     if len(lines) < 3:
         raise SimulationError(f"{path} holds fewer than two rows of data")
     header = [word.lower() for word in lines[0]]
-    wanted = ["time", *(name.lower() for name in names)]
+    wanted = [scale, *(name.lower() for name in names)]
     if header != wanted:
         raise SimulationError(f"{path} has the columns {header}, not {wanted}")
     try:
@@ -76,7 +83,7 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds a value that is not finite")
     if not np.all(np.diff(data[:, 0]) > 0):
-        raise SimulationError(f"{path}: time does not rise from row to row")
+        raise SimulationError(f"{path}: {scale} does not rise from row to row")
     return {name: data[:, column] for column, name in enumerate(wanted)}
 
 

@@ -59,7 +59,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
     make test
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, seq_sim, seq_flow). `make layouts` draws the four cells, `make osc-half-step` reruns the oscillator at a 2 ps step, `make crossings` runs the corner crossings and rewrites `doc/crossings.rst`, and `make datasheet` rewrites `doc/datasheet.rst` and its plots from the last signoff run. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
+`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, model, system, seq_sim, seq_flow). `make layouts` draws the four cells, `make osc-half-step` reruns the oscillator at a 2 ps step, `make crossings` runs the corner crossings and rewrites `doc/crossings.rst`, and `make datasheet` rewrites `doc/datasheet.rst` and its plots from the last signoff run. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
 
 ## Ports
 
@@ -148,11 +148,17 @@ The flow's SPEF comes from the platform's single extraction rule set, so both co
 | bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency | 13 to 26 s |
 | buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current | 6.4 to 7.2 s |
 | layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, and the gaps under the wide-line spacing, on every drawn cell | 11 s |
+| model | Python command (`benches/model.py`), on osc_core, lo_buffer and the three leaves | the tank per bank code, M1's operating point, transfer curve and drain noise, the model's Gmcrit, amplitude and phase noise at the code nearest 2.40 GHz, and one transient there at a 10 ps step | 160 to 244 s |
+| system | transient deck (`benches/system.sp`), on osc_core and lo_buffer with pavpierce_seq in Icarus | the whole IP with its sequencer from reset to a running LO, and the LO swing after ready | 257 to 618 s |
 | seq_sim | Python command, no corners | the sequencer's Icarus testbench | 0.5 s |
 | seq_flow | Python command, no corners | the stock OpenROAD flow and OpenSTA at the slow and fast corners | about 70 s |
 | core_small, core_leaf, bank_leaf, dac_leaf | decks of the drawn blocks' own configurations | one row on each drawn block alone | |
 
 Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s, and the CPU times above are from the signoff run of the results table.
+
+## Model
+
+`model/pierce.py` holds the Pierce equations of "Low-power radio design for the IoT", Exercise 10, Problem 1, tested on its worked example, and three additions for the design. It solves the small-signal network (coil, tank capacitances and losses at the ports) for f0 and Gmcrit, finds the gate amplitude from M1's own tabulated transfer curve by balancing the mean drain current against Ib and its fundamental against Gmcrit times the amplitude, and estimates phase noise from kT, gamma, the effective tank Q and the capacitive divider. The model bench (`make model CORNER=...`) feeds it from simulations at the corner on osc_core extracted with resistance: the tank per bank code and M1's operating point, a .dc sweep of the drawn pierce_core, and the .noise of the core with the DAC and buffer attached. It picks the bank code whose network lies nearest 2.40 GHz and runs one transistor transient there for the model_agreement row. M1's output conductance stays in the network's drain-side loss and the sweep holds the drain at its operating point, so it is counted once. `doc/porting.rst` compares the worked example's weak-inversion assumptions with sg13_lv.
 
 ## Layout
 
