@@ -58,7 +58,11 @@ def main():
              "The corners in CI are not all the crossings that the specification's ranges allow. `make crossings` runs "
              "each block's shortest bench and one osc run at the crossings below, outside CI, and writes this page. "
              "Each table gives the command that made it and every row that the bench printed, met or not. "
-             "The netlist of each figure (schematic or extracted layout) is named in its status.", ""]
+             "signoff calls a run 'on the schematic' when any of its cells is a schematic: core_op and osc run on "
+             "osc_core extracted with wire resistance and lo_buffer's schematic, bank on cap_bank and osc_core "
+             "extracted, dac and bias on bias_dac and pierce_core extracted, and buffer on lo_buffer's schematic. "
+             "Rows that the configuration binds at tt alone (supply_current, buffer_current, core_inversion) are "
+             "printed against their typical limits for information.", ""]
     failures = 0
     for name, corner, scale, about in CROSSINGS:
         if name not in selected:
