@@ -12,7 +12,7 @@ PYTHON := build/venv/bin/python
 BASE_PYTHON ?= /usr/bin/python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layouts cosim venv test pytest signoff datasheet clean osc-half-step crossings $(BENCHES)
+.PHONY: all netlists layouts cosim venv test pytest signoff datasheet clean osc-half-step crossings amplitude-sweep $(BENCHES)
 # xschem runs that start together can cut a netlist short
 .NOTPARALLEL:
 
@@ -53,6 +53,10 @@ $(BENCHES): netlists layouts cosim venv
 # rerun the oscillator at half the step, to check its integration error
 osc-half-step: netlists layouts venv
 	OSC_STEP_PS=2 signoff sim $(CONFIG) osc --corner tt --samples 0
+
+# run the model bench at tt with transistor transients at further DAC codes, for the datasheet's amplitude plot
+amplitude-sweep: netlists layouts cosim venv
+	MODEL_SWEEP_CODES="7 10 12 15" signoff sim $(CONFIG) model --corner tt --samples 0
 
 # run each block's shortest bench at the corner crossings outside CI, and record them in doc/crossings.rst
 crossings: netlists layouts venv

@@ -261,6 +261,18 @@ def step():
     return chosen
 
 
+def sweep_codes():
+    """DAC codes of the optional amplitude sweep, from MODEL_SWEEP_CODES (for example "7 10 12 15")."""
+    text = os.environ.get("MODEL_SWEEP_CODES", "").split()
+    try:
+        codes = [int(word) for word in text]
+    except ValueError:
+        raise ValueError(f"MODEL_SWEEP_CODES holds {' '.join(text)!r}, not DAC codes") from None
+    if any(code not in PLOT_CODES for code in codes):
+        raise ValueError(f"MODEL_SWEEP_CODES must lie within {PLOT_CODES.start} to {PLOT_CODES.stop - 1}")
+    return codes
+
+
 def run_tank(told, top_files):
     fingers = core_op.core_fingers([told["netlist"], *top_files])
     folder = Path(told["dir"])
@@ -377,6 +389,16 @@ def main():
     for dac in PLOT_CODES:
         bias = spice_run.need(values, f"op_id_dac{dac}", "model_tank")
         found[f"amp_model_code{dac}_mv"] = pierce.large_signal(voltage, drain_current, bias, gm_critical)[0] * 1e3
+
+    # Run the transistors at further DAC codes for the datasheet's plot, when asked
+    for dac in sweep_codes():
+        osc.NOMINAL_DAC = dac
+        try:
+            _, other = osc.transient(told, code, push=False)
+        finally:
+            osc.NOMINAL_DAC = NOMINAL_DAC
+        other_frequency = waveform.frequency(other["time"], other["v(tank_g)"], *osc.FINAL)
+        found[f"amp_tran_code{dac}_mv"] = settled_amplitude(other, *osc.FINAL, 1 / other_frequency)[0] * 1e3
 
     found["step_ps"] = told["step"] * 1e12
     found["time_points"] = points

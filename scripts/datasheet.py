@@ -2,6 +2,7 @@
 # Datasheet tables from a signoff run
 
 import csv
+import json
 import math
 import re
 import sys
@@ -10,6 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "build/signoff/pavpierce/spec/values.csv"
+REPORT = ROOT / "build/signoff/pavpierce/report.json"
+PENDING = ROOT / "signoff/pending"
+SEQUENCER = ROOT / "rtl/pavpierce_seq.sv"
+PORTING = ROOT / "doc/porting.rst"
+CLOCK_MHZ = 32.0
+DRAWN = ["osc_core", "pierce_core", "cap_bank", "bias_dac"]
 OUT = ROOT / "doc/datasheet.rst"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
@@ -17,25 +24,102 @@ INTRO = """\
 Datasheet
 =========
 
-This file is written by ``scripts/datasheet.py`` from the figures of one ``signoff run signoff/pavpierce.toml``. The
-Netlist column says what each row was simulated on: *extracted* cells come from the drawn layouts (osc_core with its wire
-resistance, the leaves with capacitance), *schematic* cells from the xschem leaves with junction areas and the estimated
-wire loads of the top level, and *layout* rows measure drawn geometry. No figure is from the model yet, and a row with no
-bench yet is not listed. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs)
-and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
+pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip. This file is written by ``scripts/datasheet.py`` from the
+figures of one ``signoff run signoff/pavpierce.toml``. Each row is marked by the kind of its figure: *model* figures
+come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
+the drawn layouts (osc_core with its wire resistance, the leaves with capacitance; lo_buffer stays a schematic),
+*schematic* figures from the xschem leaves with junction areas and estimated wire loads, *layout* figures from drawn
+geometry, and *logic* figures from the sequencer's testbench and flow. Phase noise is an estimate built from ngspice
+.noise, not a periodic noise analysis. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold
+(1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
 
 """
 
-# what each bench simulates, since signoff calls a run with any schematic cell a schematic one
+PORTS = """
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - tank_g, tank_d
+     - analog
+     - coil terminals, the gate and the drain of M1
+   * - iref
+     - analog in
+     - 20 uA drawn out of the pin by the radio's bias block
+   * - bias_en
+     - digital in
+     - powers the reference, filter and DAC, whose current flows into a dummy
+   * - osc_en
+     - digital in
+     - steers the settled current into the core and enables the buffer
+   * - dac[3:0]
+     - digital in
+     - core current in steps of 140 uA over a 40 uA base, nominal code 8 (1160 uA)
+   * - bank[2:0]
+     - digital in
+     - coarse tuning, a larger code lowers f0 by about 1.5 % a step
+   * - lo
+     - digital out
+     - rail-to-rail LO into the 100 fF mixer load
+"""
+
+MODES = """
+Modes and sequence
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - bias_en
+     - osc_en
+     - Behaviour
+   * - off
+     - 0
+     - 0
+     - gate line and cascode bias at vdd, iref branch open, leakage only
+   * - bias
+     - 1
+     - 0
+     - the DAC current flows into the dummy while the filter settles through its bypass
+   * - run
+     - 1
+     - 1
+     - bypass open, current steered into the core, buffer enabled
+   * - stop
+     - 1
+     - 0
+     - current back to the dummy, the tank decays
+
+The sequencer pavpierce_seq runs on the 32 MHz reference clock with an asynchronous active-low reset. When run is
+asserted it raises bias_en at the next edge, osc_en {settle} cycles later ({settle_ns:.0f} ns, against the bias bench's
+slowest settling of {settling:.1f} ns) and ready {start} cycles after that ({start_ns:.0f} ns, against the start-up row's
+150 ns). When run falls, osc_en and ready fall at the next edge and bias_en one cycle later.
+"""
+
+# kind of each bench's figures and what it simulates, since signoff calls a run with any schematic cell a schematic one
 NETLISTS = {
-    "osc": "extracted osc_core, schematic lo_buffer",
-    "core_op": "extracted osc_core, schematic lo_buffer",
-    "bank": "extracted cap_bank and osc_core, schematic lo_buffer",
-    "dac": "extracted bias_dac and pierce_core",
-    "bias": "extracted bias_dac and pierce_core",
-    "core_noise": "extracted leaves, schematic lo_buffer",
-    "buffer": "schematic lo_buffer",
-    "layout_rules": "layout of every drawn cell",
+    "osc": ("extracted", "osc_core extracted, lo_buffer schematic"),
+    "core_op": ("extracted", "osc_core extracted, lo_buffer schematic"),
+    "bank": ("extracted", "cap_bank and osc_core extracted, lo_buffer schematic"),
+    "dac": ("extracted", "bias_dac and pierce_core extracted"),
+    "bias": ("extracted", "bias_dac and pierce_core extracted"),
+    "core_noise": ("extracted", "the leaves extracted, lo_buffer schematic"),
+    "buffer": ("schematic", "lo_buffer schematic"),
+    "layout_rules": ("layout", "every drawn cell's GDS"),
+    "model": ("model", "Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic"),
+    "system": ("extracted", "osc_core extracted, lo_buffer schematic, pavpierce_seq in Icarus"),
+    "seq_sim": ("logic", "pavpierce_seq RTL in Icarus"),
+    "seq_flow": ("logic", "pavpierce_seq routed in the stock OpenROAD flow"),
 }
 
 PLOTS = """
@@ -49,6 +133,14 @@ Curves
 .. figure:: plots/startup_tt.png
 
    Gate voltage and LO output from osc_en at tt, from the osc bench's transient (extracted osc_core).
+
+.. figure:: plots/amplitude_code.png
+
+   Peak gate amplitude against DAC code at tt: the model on M1's own transfer curve (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise against offset at each corner from the model (model bench), an estimate built from ngspice .noise and the Pierce equations, not a periodic noise analysis.
 
 .. figure:: plots/osc_core_layout.png
 
@@ -99,7 +191,7 @@ def cell(row, values):
 
 def table(specification, measured):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
-             *(f"     - {corner}" for corner in CORNERS), "     - Mismatch at tt", "     - Netlist"]
+             *(f"     - {corner}" for corner in CORNERS), "     - Mismatch at tt", "     - Kind", "     - Bench and netlist"]
     for name, row in specification.items():
         if name not in measured:
             continue
@@ -117,13 +209,99 @@ def table(specification, measured):
             raise ValueError(f"row {name} comes from bench {bench}, whose netlist this datasheet does not know")
         lines += [f"   * - {row.get('about', name)}", f"     - {limits(row)}",
                   *(f"     - {cell(row, plain[corner])}" for corner in CORNERS), f"     - {cell(row, samples)}",
-                  f"     - {NETLISTS[bench]}"]
+                  f"     - {NETLISTS[bench][0]}", f"     - {bench}: {NETLISTS[bench][1]}"]
+    return "\n".join(lines) + "\n"
+
+
+def parameter(text, name):
+    match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if not match:
+        raise ValueError(f"{SEQUENCER.name} gives no parameter {name}")
+    return int(match[1])
+
+
+def modes(measured):
+    text = SEQUENCER.read_text()
+    settle, start = parameter(text, "SETTLE"), parameter(text, "START")
+    settling = max(value for _, value, _ in measured.get("bias_settling", [("", math.nan, "")]))
+    if not math.isfinite(settling):
+        raise ValueError("the run holds no bias_settling figure")
+    period = 1e3 / CLOCK_MHZ
+    return MODES.format(settle=settle, settle_ns=settle * period, start=start, start_ns=start * period,
+                        settling=settling)
+
+
+def porting():
+    """The porting note's first section, which summarises it."""
+    if not PORTING.is_file():
+        raise OSError(f"{PORTING} is missing")
+    lines = PORTING.read_text().split("\n")
+    body = []
+    for line in lines[3:]:
+        if re.fullmatch(r"[-=~^]{3,}", line.strip()) and body:
+            body.pop()
+            break
+        body.append(line)
+    summary = "\n".join(body).strip()
+    if not summary:
+        raise ValueError(f"{PORTING} has no opening section")
+    return "\nPorting note, in short\n----------------------\n\n" + summary + "\n\nThe whole note is doc/porting.rst.\n"
+
+
+def drawn_blocks():
+    """Each drawn block's own configuration: its verdict, DRC, LVS and row on the extracted netlist."""
+    lines = ["", "Drawn blocks", "------------", "",
+             "Each drawn cell is signed off alone by ``signoff run signoff/CELL.toml`` (kind analog), with one row on its "
+             "extracted netlist at the four corners.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Cell", "     - Verdict", "     - DRC", "     - LVS", "     - Row", "     - Limit", "     - Worst",
+             "     - Area (um2)"]
+    for cell in DRAWN:
+        folder = ROOT / "build/signoff" / cell
+        if not (folder / "report.json").is_file():
+            raise OSError(f"{folder / 'report.json'} is missing: run signoff on signoff/{cell}.toml first")
+        report = json.loads((folder / "report.json").read_text())
+        specification = tomllib.loads((ROOT / f"signoff/{cell}.toml").read_text()).get("spec", [])
+        if len(specification) != 1:
+            raise ValueError(f"signoff/{cell}.toml holds {len(specification)} rows, not one")
+        row = specification[0]
+        worst = report["figures"].get(f"spec.{row['name']}")
+        if worst is None:
+            raise ValueError(f"the run of {cell} holds no figure for {row['name']}")
+        lines += [f"   * - {cell}", f"     - {report['verdict']}",
+                  *(f"     - {report['checks'].get(check, {}).get('status', 'not run')}" for check in ("drc", "lvs")),
+                  f"     - {row.get('about', row['name'])}", f"     - {limits(row)}", f"     - {worst:.4g}",
+                  f"     - {report['figures'].get(f'{cell}.area_um2', math.nan):.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+def open_checks():
+    """Every check of the run that was not applicable, not met, noted or pending, with its reason."""
+    if not REPORT.is_file():
+        raise OSError(f"{REPORT} is missing: run signoff first")
+    report = json.loads(REPORT.read_text())
+    lines = ["", "Checks skipped, waived or unmet", "-------------------------------", "",
+             f"The run's verdict was {report['verdict']}. Only SIGNOFF PASS signs the IP off.", ""]
+    for name, check in report["checks"].items():
+        if check["status"] == "n/a":
+            lines.append(f"- Check {name} did not apply: {'; '.join(check['notes'])}.")
+        for item in check["items"]:
+            if item["status"] not in ("pass", "n/a"):
+                lines.append(f"- {name}: {item['name']} {item['status']}: {item['text']}")
+        if check["status"] != "n/a":
+            lines += [f"- {name}, note: {note}" for note in check["notes"]]
+    lines += ["", "Open items of ``signoff/pending``, each with its reason:", ""]
+    entries = [line for line in PENDING.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    for line in entries:
+        key, _, reason = line.partition(" ")
+        lines.append(f"- ``{key}``: {reason.strip()}")
     return "\n".join(lines) + "\n"
 
 
 def main():
     print("datasheet: reading", VALUES.relative_to(ROOT))
-    text = INTRO + "Figures\n-------\n\n" + table(rows(), read_values()) + PLOTS
+    measured = read_values()
+    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
+            + open_checks())
     OUT.write_text(text)
     print("datasheet: wrote", OUT.relative_to(ROOT))
 

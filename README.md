@@ -26,6 +26,13 @@ The extracted figures are from one `signoff run signoff/pavpierce.toml` of this 
 | LO swing at the 100 fF load | at least 80 % at tt | 103.9 % (tt) | 103.8 % | osc |
 | Buffer loop phase margin | at least 45 deg | 90.2 deg (ss_hot) | 90.2 deg (ss_hot) | buffer (schematic in both) |
 | Sigma of the code-8 current, 30 samples | under 4 % (stretch) | 2.55 % (tt) | 2.58 % | dac |
+| Phase noise at 1 MHz (model) | at most -108 dBc/Hz | -114.2 dBc/Hz (ss_hot) | not built | model |
+| Phase noise at 1 MHz at tt (model) | at most -114 dBc/Hz (stretch) | -115.4 dBc/Hz (tt) | not built | model |
+| Model amplitude against the transistors | at most 15 % | 11.8 % (tt) | not built | model |
+| LO swing of the whole IP run by its sequencer from reset | at least 80 % | 94.6 % (ss_hot) | not built | system |
+| Sequencer testbench failures (logic) | 0 | 0 of 74,290 checks | not built | seq_sim |
+| Sequencer setup and hold slack, slow and fast, 5 % derate (logic) | at least 0 ns | 17.03 ns and 0.108 ns | not built | seq_flow |
+| Sequencer route violations (logic) | 0 | 0 | not built | seq_flow |
 | Code 0 above 2.40 GHz (own) | at least 0.25 % | 0.42 % (ss_cold); 4.19 % in every sample | 0.38 % (ss_cold) | osc |
 | Code 7 below 2.40 GHz (own) | at least 0.25 % | 1.00 % (ff_cold); 5.13 % in every sample | 0.88 % (ff_cold) | osc |
 | gm / Gmcrit of M1 with the tank lines (own) | at least 1.35 | 1.427 (ss_hot) | 1.413 (ss_hot) | core_op |
@@ -41,7 +48,25 @@ The extracted figures are from one `signoff run signoff/pavpierce.toml` of this 
 | Farthest N+ from a substrate tie (own) | at most 20 um | 7.40 um | no layout | layout_rules |
 | Gaps under the wide-line spacing (own) | 0 | 0 | no layout | layout_rules |
 
-Every locked transistor row with a bench is met at every corner and sample on the extracted core. Phase noise and model agreement come from the model bench, and lo_output from the system bench, which are listed in `signoff/pending` until they are built. The drawn blocks' own configurations each pass (`signoff run signoff/CELL.toml`, DRC clean and LVS matched): osc_core's small-signal frequency at the nominal codes is within 0.55 % of 2.40 GHz (ss_hot), pierce_core's transconductance at 1.16 mA is at least 16.0 mS (ss_hot), cap_bank's least Q alone is 60.9 (ss_hot), and bias_dac gives 1111.9 to 1202.1 uA at code 8.
+Every locked row is met at every corner and sample: the transistor rows on the extracted core, phase noise and model agreement on the model fed by runs of the extracted core at the same corner, and the sequencer's rows on its RTL and routed netlist. Phase noise is an estimate built from ngspice .noise and the Pierce equations, not a periodic noise analysis, because ngspice has none. The drawn blocks' own configurations each pass (`signoff run signoff/CELL.toml`, DRC clean and LVS matched): osc_core's small-signal frequency at the nominal codes is within 0.55 % of 2.40 GHz (ss_hot), pierce_core's transconductance at 1.16 mA is at least 16.0 mS (ss_hot), cap_bank's least Q alone is 60.9 (ss_hot), and bias_dac gives 1111.9 to 1202.1 uA at code 8.
+
+The model bench's figures at each corner (model, fed by the extracted osc_core and leaves):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| bank code nearest 2.40 GHz | 3 | 0 | 0 | 6 |
+| Gmcrit (mS) | 10.97 | 10.75 | 10.57 | 10.96 |
+| Icrit = Gmcrit n_eff UT (uA) | 786.5 | 800.4 | 666.9 | 734.9 |
+| n_eff | 2.77 | 2.41 | 3.14 | 3.34 |
+| chi at the model's amplitude | 1.550 | 1.474 | 1.686 | 1.669 |
+| gamma_eq | 1.52 | 1.51 | 1.49 | 1.53 |
+| gate amplitude, model (mV) | 164.8 | 156.7 | 165.3 | 173.3 |
+| gate amplitude, Bessel ratio with n_eff (mV) | 157.6 | 148.5 | 160.9 | 168.1 |
+| gate amplitude, transistors (mV) | 186.8 | 175.3 | 182.5 | 196.2 |
+| model against transistors | -11.8 % | -10.6 % | -9.4 % | -11.7 % |
+| DAC's share of the drain noise (dB) | 1.47 | 1.42 | 1.39 | 1.50 |
+| phase noise at 1 MHz (dBc/Hz) | -115.4 | -114.2 | -116.6 | -116.9 |
+| FoM (dBc/Hz) | -179.3 | -179.7 | -182.5 | -179.0 |
 
 ![osc_core as drawn](doc/plots/osc_core_layout.png)
 
@@ -59,7 +84,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
     make test
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, model, system, seq_sim, seq_flow). `make layouts` draws the four cells, `make osc-half-step` reruns the oscillator at a 2 ps step, `make crossings` runs the corner crossings and rewrites `doc/crossings.rst`, and `make datasheet` rewrites `doc/datasheet.rst` and its plots from the last signoff run. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
+`make BENCH CORNER=ss_hot` runs one bench at one corner (benches: osc, dac, bias, core_op, core_noise, bank, buffer, layout_rules, model, system, seq_sim, seq_flow). `make layouts` draws the four cells, `make osc-half-step` reruns the oscillator at a 2 ps step, `make crossings` runs the corner crossings and rewrites `doc/crossings.rst`, `make amplitude-sweep` runs the model bench at tt with transistor transients at DAC codes 7, 10, 12 and 15, and `make datasheet` rewrites `doc/datasheet.rst` and its plots from the last signoff run and that sweep. signoff's last line is its verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which `make test` prints through CI.
 
 ## Ports
 
@@ -136,6 +161,19 @@ SETTLE covers the slowest bias settling of the bias bench (618.8 ns at ss_cold, 
 
 The flow's SPEF comes from the platform's single extraction rule set, so both corners use typical wire RC, and the 5 % derate covers the wire delays too.
 
+## Whole IP with its sequencer
+
+`benches/system.sp` runs the whole IP with its sequencer in one ngspice run, from reset to a running LO. pavpierce_seq runs in Icarus inside d_cosim, compiled by `make cosim` from `rtl/pavpierce_seq.sv` and the wrapper `benches/seq_cosim.sv`, which packs its ports into one input and one output vector and gives the logic its timescale. The 32 MHz clock, rst_n and run are sources with real edges that reach the logic through adc_bridge, and bias_en and osc_en reach the IP through dac_bridge and the kit's sg13g2_buf_1 at transistor level on the IP's vdd. DAC code 8 and bank code 3 are set on pins through 1 kohm, and the run ends 6 ns after ready. The step is not capped while the bias settles (2 ns at most), and the deck restores ngspice's trtol, which any code model cuts to 1. The bench prints the times of bias_en, osc_en and ready, the time points, the CPU time, and lo_swing_pct, the least LO peak-to-peak at the 100 fF load over four 1 ns windows after ready, as a share of vdd. If ready does not rise before that window, the bench gives no passing figure.
+
+| Corner | LO swing | ready after run | Time points | CPU |
+|---|---|---|---|---|
+| tt | 103.2 % | 1162 ns | 10,500 | 531 s |
+| ss_hot | 94.6 % | 1162 ns | 7,084 | 257 s |
+| ss_cold | 102.0 % | 1162 ns | 8,348 | 309 s |
+| ff_cold | 102.6 % | 1162 ns | 12,662 | 618 s |
+
+These figures are from `signoff sim signoff/pavpierce.toml system --corner CORNER` on osc_core extracted with wire resistance.
+
 ## Benches
 
 | Bench | Kind | What it measures | CPU per run (extracted) |
@@ -194,18 +232,27 @@ The project's own script `scripts/layout_rules.py` measures two of the specifica
 
 `make crossings` runs core_op, bank, dac, bias, buffer and osc outside CI at four crossings that the CI corners leave out: fast and hot at the low supply (ff, 85 C, 1.08 V), slow transistors and cold with fast passives, fast transistors and hot with slow passives, and ss_hot with every extracted wire resistance of osc_core scaled by 1.32, the high metal corner at 85 C. `doc/crossings.rst` records every figure, failures too, with the command that made it.
 
+## Faults
+
+Five planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must be caught by a row at every corner where it runs: dac_swapped_bits (bits 0 and 1 of the DAC swapped in its layout, caught by dac_monotonic), c2_side_slip (C2 drawn at 14.66 um a side instead of 16.66 um, which moves the model's Gmcrit and amplitude, caught by core_op's core_balance), lu_b_far_part (a substrate tie removed so that part of an N+ area lies 45 um from a tie, caught by layout_rules' lu_b_reach), wide_metal_gap (osc_core's bank tracks 0.22 um apart, caught by layout_rules' wide_metal), and seq_osc_early (osc_en raised together with bias_en, caught by seq_sim).
+
 ## Open items
 
-`signoff/pending` lists every row that is unmet and every part not built yet. The model bench (phase noise, model agreement, the porting note and the model's fault) and the system bench (lo_output) are not built yet.
+`signoff/pending` lists every row that is unmet and every part not built yet.
 
-The DAC's share of the drain noise is 1.36 to 1.40 dB at every corner against the 1 dB budget (core_noise, extracted leaves). Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz.
+The DAC's share of the drain noise is 1.36 to 1.40 dB at every corner against the 1 dB budget (core_noise, extracted leaves). Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz. The model's phase noise includes this share through gamma_eq and still meets -108 dBc/Hz with 6 dB to spare.
+
+At the corner crossing of fast transistors at 85 C and 1.32 V with slow passives, the DAC's code-8 current is 1247.5 uA, 7.5 % above 1160 uA against the own row's 5 % (`doc/crossings.rst`). The oscillator there still meets every row. The DAC is not mended yet, and the case is listed. At the same crossing the buffer draws 1160 uA against its 900 uA typical budget, which the configuration binds at tt alone.
 
 Two of the kit's rules are weaker than the specification's, so they stay open as 'tool:' rows with the own check standing in: the kit's LU.b passes an N+ area with any part within 20 um of a tie (layout_rules' lu_b_reach holds every part), and its M2.e misses the gap between two wide lines (layout_rules' wide_metal holds it).
+
+The model lies 9 to 12 % below the transistors at every corner, within the 15 % of model_agreement. The fine varactor tune and the complementary cross-coupled variant are not built.
 
 ## Documents
 
 - `doc/datasheet.rst`: every row at every corner, written by `make datasheet` from the last signoff run, with the bank tuning, start-up and layout plots
 - `doc/crossings.rst`: the corner crossings, written by `make crossings`
+- `doc/porting.rst`: which of the worked example's weak-inversion assumptions hold in sg13_lv at 2.4 GHz
 - `doc/design_review.rst`: the review of the plan, one row per finding with the test or run that covers it
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `DEVELOPERS.md`: rules for working on the project
