@@ -109,3 +109,15 @@ def test_bench_fails_outside_signoff(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "failed" in done.stderr
+
+
+def test_sweep_codes(monkeypatch):
+    print("model bench: the amplitude sweep's DAC codes")
+    monkeypatch.delenv("MODEL_SWEEP_CODES", raising=False)
+    assert model.sweep_codes() == []
+    monkeypatch.setenv("MODEL_SWEEP_CODES", "15 7")
+    assert model.sweep_codes() == [15, 7]
+    for garbled in ("7,10", "seven", "3", "16"):
+        monkeypatch.setenv("MODEL_SWEEP_CODES", garbled)
+        with pytest.raises(ValueError):
+            model.sweep_codes()
