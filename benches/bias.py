@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Bias DAC power-up and hand-over to the core
 
-import resource
 import sys
 from pathlib import Path
 
@@ -93,10 +92,7 @@ def main():
     found = {name: spice_run.need(values, name, "bias") for name in (
         "iref_off_mv", "iref_headroom_mv", "t_settle_ns", "ib_step_pct")}
     found["dummy_fingers"] = len(fingers)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice_run.report(found)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Pierce core drain noise with and without the DAC and buffer
 
-import resource
 import sys
 from pathlib import Path
 
@@ -122,10 +121,7 @@ def measure(told, bank_code=3):
 def main():
     told = spice_run.signoff_environment(("HEADER", "NETLIST", "DIR", "CORNER", "VDD"))
     found = measure(told)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice_run.report(found)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Pierce core operating point and critical transconductance
 
-import resource
 import sys
 from pathlib import Path
 
@@ -204,10 +203,7 @@ def main():
     found["f_crit_error_pct"] = abs(found["f_crit_mhz"] - 2400.0) / 24.0
     found["fingers"] = len(fingers)
     found["wire_scale"] = scale
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice_run.report(found)
 
 
 if __name__ == "__main__":

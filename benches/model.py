@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -402,10 +401,7 @@ def main():
 
     found["step_ps"] = told["step"] * 1e12
     found["time_points"] = points
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice_run.report(found)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # Oscillator bench
 
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -252,10 +251,7 @@ def main():
     found["op_idd_ma"] = bias[1] * 1e3
     found["wire_scale"] = scale
     found["time_points"] = points
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    found["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice_run.report(found)
 
 
 if __name__ == "__main__":

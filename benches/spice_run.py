@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -137,3 +138,11 @@ def wire_scale(told):
         raise SimulationError(f"WIRE_SCALE={asked!r} is not a number") from None
     told["netlist"], _ = scaled_wires(told["netlist"], scale, told["dir"])
     return scale
+
+
+def report(found):
+    """Print every figure as name = value, with the CPU time of the bench's ngspice runs as cpu_s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")

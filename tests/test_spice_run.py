@@ -102,3 +102,12 @@ def test_wire_scaling_refuses_a_netlist_without_wires(tmp_path):
     source.write_text("Rw0 p q 1\n")
     with pytest.raises(spice_run.SimulationError):
         spice_run.scaled_wires(source, 0, tmp_path)
+
+
+def test_report_prints_every_figure_and_the_cpu_time(capsys):
+    print("spice_run: figures printed as name = value")
+    spice_run.report({"f0_mhz": 2401.234567, "bank_code": 3})
+    printed = spice_run.read_values(capsys.readouterr().out)
+    assert printed["f0_mhz"] == pytest.approx(2401.23, rel=1e-6)
+    assert printed["bank_code"] == 3
+    assert printed["cpu_s"] >= 0
