@@ -1,12 +1,15 @@
 Datasheet
 =========
 
-This file is written by ``scripts/datasheet.py`` from the figures of one ``signoff run signoff/pavpierce.toml``. The
-Netlist column says what each row was simulated on: *extracted* cells come from the drawn layouts (osc_core with its wire
-resistance, the leaves with capacitance), *schematic* cells from the xschem leaves with junction areas and the estimated
-wire loads of the top level, and *layout* rows measure drawn geometry. No figure is from the model yet, and a row with no
-bench yet is not listed. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs)
-and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
+pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip. This file is written by ``scripts/datasheet.py`` from the
+figures of one ``signoff run signoff/pavpierce.toml``. Each row is marked by the kind of its figure: *model* figures
+come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
+the drawn layouts (osc_core with its wire resistance, the leaves with capacitance; lo_buffer stays a schematic),
+*schematic* figures from the xschem leaves with junction areas and estimated wire loads, *layout* figures from drawn
+geometry, and *logic* figures from the sequencer's testbench and flow. Phase noise is an estimate built from ngspice
+.noise, not a periodic noise analysis. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold
+(1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
 
 Figures
 -------
@@ -21,47 +24,62 @@ Figures
      - ss_cold
      - ff_cold
      - Mismatch at tt
-     - Netlist
+     - Kind
+     - Bench and netlist
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1 %
-     - 0.2336
-     - 0.3834
-     - 0.3422
-     - 0.1007
+     - 0.2355
+     - 0.381
+     - 0.3403
+     - 0.09897
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150 ns
-     - 13.94
-     - 17.67
-     - 13.48
-     - 10.98
+     - 13.89
+     - 17.57
+     - 13.44
+     - 10.95
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300 mV
-     - 186.2
-     - 174.7
-     - 181.9
-     - 195.6
+     - 186.9
+     - 175.5
+     - 182.6
+     - 196.3
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - the amplitude row over fixed-seed mismatch samples at the typical corner (transistors)
      - at least 100, at most 300 mV
      - 
      - 
      - 
      - 
-     - 173.7 to 192
-     - extracted osc_core, schematic lo_buffer
+     - 174.4 to 192.7
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
+   * - phase noise at 1 MHz offset, an estimate built from ngspice .noise (model)
+     - at most -108 dBc/Hz
+     - -115.4
+     - -114.2
+     - -116.6
+     - -116.9
+     - 
+     - model
+     - model: Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40 MHz/V
-     - 12.34
-     - 10.2
-     - 8.656
-     - 15.09
+     - 12.53
+     - 10.35
+     - 8.777
+     - 15.3
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2 mA
      - 2.077
@@ -69,7 +87,17 @@ Figures
      - 
      - 
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
+   * - model amplitude against the transistor amplitude at the same corner and codes
+     - at most 15 %
+     - 11.8
+     - 10.62
+     - 9.369
+     - 11.67
+     - 
+     - model
+     - model: Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80 %
      - 103.9
@@ -77,7 +105,17 @@ Figures
      - 
      - 
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
+   * - LO swing of the whole IP run by its sequencer from reset, as a share of the supply (transistors and logic)
+     - at least 80 %
+     - 103.2
+     - 94.61
+     - 102
+     - 102.6
+     - 
+     - extracted
+     - system: osc_core extracted, lo_buffer schematic, pavpierce_seq in Icarus
    * - phase margin of the resistor-feedback loop around the buffer's first inverter (transistors)
      - at least 45 deg
      - 96.47
@@ -85,7 +123,53 @@ Figures
      - 95.4
      - 98.98
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
+   * - mismatches against the reference model, and unknown outputs after reset
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - logic
+     - seq_sim: pavpierce_seq RTL in Icarus
+   * - worst setup slack over the slow and fast corners
+     - at least 0 ns
+     - 17.03
+     - 
+     - 
+     - 
+     - 
+     - logic
+     - seq_flow: pavpierce_seq routed in the stock OpenROAD flow
+   * - worst hold slack over the slow and fast corners
+     - at least 0 ns
+     - 0.1076
+     - 
+     - 
+     - 
+     - 
+     - logic
+     - seq_flow: pavpierce_seq routed in the stock OpenROAD flow
+   * - violations left by the router, and by its checker run afresh
+     - at most 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - logic
+     - seq_flow: pavpierce_seq routed in the stock OpenROAD flow
+   * - phase noise at 1 MHz offset at typical (model)
+     - at most -114 dBc/Hz (stretch)
+     - -115.4
+     - 
+     - 
+     - 
+     - 
+     - model
+     - model: Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic
    * - sigma of the core current's error at the nominal code before trim (transistors)
      - at most 4 % (stretch)
      - 
@@ -93,39 +177,44 @@ Figures
      - 
      - 
      - 2.554
-     - extracted bias_dac and pierce_core
+     - extracted
+     - dac: bias_dac and pierce_core extracted
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25 %
-     - 4.197
-     - 0.4958
-     - 0.4213
-     - 8.277
+     - 4.193
+     - 0.4925
+     - 0.4183
+     - 8.273
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - the range_top row over fixed-seed mismatch samples at the typical corner (transistors)
      - at least 0.25 %
      - 
      - 
      - 
      - 
-     - 4.188 to 4.206
-     - extracted osc_core, schematic lo_buffer
+     - 4.184 to 4.202
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25 %
-     - 5.142
-     - 8.834
-     - 8.919
-     - 0.9962
+     - 5.145
+     - 8.838
+     - 8.922
+     - 0.9992
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - the range_bottom row over fixed-seed mismatch samples at the typical corner (transistors)
      - at least 0.25 %
      - 
      - 
      - 
      - 
-     - 5.13 to 5.15
-     - extracted osc_core, schematic lo_buffer
+     - 5.133 to 5.153
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - core current at DAC code 8 from the 20 uA reference, 1160 uA within 5 % (transistors)
      - at least 1102, at most 1218 uA
      - 1187
@@ -133,7 +222,8 @@ Figures
      - 1112
      - 1202
      - 
-     - extracted bias_dac and pierce_core
+     - extracted
+     - dac: bias_dac and pierce_core extracted
    * - least step of the core current between neighbouring codes, at least half of the 140 uA LSB (transistors)
      - at least 70 uA
      - 138.4
@@ -141,7 +231,8 @@ Figures
      - 119.3
      - 142
      - 
-     - extracted bias_dac and pierce_core
+     - extracted
+     - dac: bias_dac and pierce_core extracted
    * - bias_en to the dummy current staying within 1 % of its final value (transistors)
      - at most 1000 ns
      - 444.4
@@ -149,7 +240,8 @@ Figures
      - 618.8
      - 348.5
      - 
-     - extracted bias_dac and pierce_core
+     - extracted
+     - bias: bias_dac and pierce_core extracted
    * - iref pin voltage with bias_en low, above vss - 50 mV (transistors)
      - at least -50 mV
      - 0.08135
@@ -157,7 +249,8 @@ Figures
      - 0.0002549
      - 0.008746
      - 
-     - extracted bias_dac and pierce_core
+     - extracted
+     - bias: bias_dac and pierce_core extracted
    * - vdd less the iref pin voltage with bias_en low (transistors)
      - at least 0 mV
      - 1200
@@ -165,15 +258,17 @@ Figures
      - 1080
      - 1320
      - 
-     - extracted bias_dac and pierce_core
+     - extracted
+     - bias: bias_dac and pierce_core extracted
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.506
-     - 1.427
-     - 1.651
-     - 1.632
+     - 1.51
+     - 1.431
+     - 1.655
+     - 1.637
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - core_op: osc_core extracted, lo_buffer schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6 GHz
      - 14.7
@@ -181,7 +276,8 @@ Figures
      - 15.36
      - 15.17
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - core_op: osc_core extracted, lo_buffer schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
      - 1.363
@@ -189,15 +285,17 @@ Figures
      - 
      - 
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - core_op: osc_core extracted, lo_buffer schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5 %
-     - 0.1501
-     - 0.05883
-     - 0.3034
-     - 0.2682
+     - 0.1457
+     - 0.05633
+     - 0.3072
+     - 0.2625
      - 
-     - extracted osc_core, schematic lo_buffer
+     - extracted
+     - core_op: osc_core extracted, lo_buffer schematic
    * - rise of (1 + gamma) at 2.4 GHz when the DAC is steered into the core and the buffer attached (transistors)
      - at most 1 dB
      - **1.373**
@@ -205,7 +303,8 @@ Figures
      - **1.363**
      - **1.397**
      - 
-     - extracted leaves, schematic lo_buffer
+     - extracted
+     - core_noise: the leaves extracted, lo_buffer schematic
    * - largest frequency step between neighbouring bank codes, from the small-signal network (transistors)
      - at most 1.6 %
      - 1.444
@@ -213,7 +312,8 @@ Figures
      - 1.507
      - 1.369
      - 
-     - extracted cap_bank and osc_core, schematic lo_buffer
+     - extracted
+     - bank: cap_bank and osc_core extracted, lo_buffer schematic
    * - least Q of the bank between tank_g and tank_d at 2.4 GHz over codes 1 to 7 (transistors)
      - at least 40
      - 109.3
@@ -221,7 +321,8 @@ Figures
      - 91.5
      - 133.2
      - 
-     - extracted cap_bank and osc_core, schematic lo_buffer
+     - extracted
+     - bank: cap_bank and osc_core extracted, lo_buffer schematic
    * - largest over least step of the bank's differential capacitance between neighbouring codes (transistors)
      - at most 1.1
      - 1.041
@@ -229,7 +330,8 @@ Figures
      - 1.037
      - 1.044
      - 
-     - extracted cap_bank and osc_core, schematic lo_buffer
+     - extracted
+     - bank: cap_bank and osc_core extracted, lo_buffer schematic
    * - LO peak-to-peak swing into 100 fF as a share of the supply, 150 mV at in (transistors)
      - at least 80 %
      - 103.3
@@ -237,7 +339,8 @@ Figures
      - 97.93
      - 102.7
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - LO duty cycle at the half-supply crossing, 150 mV at in (transistors)
      - at least 45, at most 55 %
      - 49.97
@@ -245,7 +348,8 @@ Figures
      - 49.62
      - 49.72
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - the buffer_duty row over fixed-seed mismatch samples at the typical corner, since the mixer needs it in every sample (transistors)
      - at least 45, at most 55 %
      - 
@@ -253,7 +357,8 @@ Figures
      - 
      - 
      - 49.51 to 50.43
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - mean supply current of the buffer alone while driving 100 fF at 2.4 GHz (transistors)
      - at most 900 uA
      - 809.5
@@ -261,7 +366,8 @@ Figures
      - 
      - 
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - input capacitance at 2.4 GHz at the bias point, the buffer's share of the tank (transistors)
      - at most 60 fF
      - 32.76
@@ -269,7 +375,8 @@ Figures
      - 32.89
      - 34.64
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - input capacitance at 1.32 V less that at 1.08 V, at 2.4 GHz (transistors)
      - at most 5 fF
      - 1.548
@@ -277,7 +384,8 @@ Figures
      - 1.997
      - 1.665
      - 
-     - schematic lo_buffer
+     - schematic
+     - buffer: lo_buffer schematic
    * - farthest distance from any part of N+ active outside NWell to a contacted substrate tie, worst drawn cell (layout)
      - at most 20 um
      - 7.403
@@ -285,7 +393,8 @@ Figures
      - 
      - 
      - 
-     - layout of every drawn cell
+     - layout
+     - layout_rules: every drawn cell's GDS
    * - gaps below the specification's spacing beside a wide line, Metal1 to Metal5 and TopMetal2, over every drawn cell (layout)
      - at most 0
      - 0
@@ -293,7 +402,236 @@ Figures
      - 
      - 
      - 
-     - layout of every drawn cell
+     - layout
+     - layout_rules: every drawn cell's GDS
+
+Model at every corner
+---------------------
+
+The model bench feeds the Pierce equations from block runs of the extracted osc_core and leaves at each corner, and compares their amplitude with one transistor transient at the same codes. These figures are model figures, except the transistors' amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - bank code nearest 2.40 GHz in the model's network
+     - 3
+     - 0
+     - 0
+     - 6
+   * - f0 of the network at that code (MHz)
+     - 2396.8
+     - 2411.8
+     - 2410.0
+     - 2404.2
+   * - Gmcrit of the network (mS)
+     - 10.968
+     - 10.755
+     - 10.573
+     - 10.954
+   * - weak-inversion slope factor n0
+     - 1.382
+     - 1.246
+     - 1.285
+     - 1.494
+   * - n_eff = Ib / (gm UT)
+     - 2.772
+     - 2.411
+     - 3.139
+     - 3.339
+   * - UT (mV)
+     - 25.86
+     - 30.86
+     - 20.09
+     - 20.09
+   * - Icrit = Gmcrit n_eff UT (uA)
+     - 786.5
+     - 800.4
+     - 666.9
+     - 734.8
+   * - chi at the model's amplitude
+     - 1.550
+     - 1.474
+     - 1.686
+     - 1.669
+   * - effective tank Q
+     - 8.33
+     - 8.43
+     - 8.58
+     - 8.32
+   * - gamma_eq with the DAC and buffer attached
+     - 1.525
+     - 1.509
+     - 1.494
+     - 1.530
+   * - DAC's share of the drain noise (dB)
+     - 1.47
+     - 1.42
+     - 1.40
+     - 1.50
+   * - gate amplitude, model on M1's transfer curve (mV)
+     - 164.8
+     - 156.7
+     - 165.4
+     - 173.3
+   * - gate amplitude, Bessel ratio with n_eff (mV)
+     - 157.6
+     - 148.4
+     - 160.9
+     - 168.1
+   * - gate amplitude, transistors (mV)
+     - 186.8
+     - 175.3
+     - 182.5
+     - 196.2
+   * - model against transistors (%)
+     - -11.80
+     - -10.62
+     - -9.37
+     - -11.67
+   * - phase noise at 1 MHz (dBc/Hz)
+     - -115.4
+     - -114.2
+     - -116.6
+     - -116.9
+   * - FoM (dBc/Hz)
+     - -179.3
+     - -179.7
+     - -182.5
+     - -179.0
+   * - bench CPU time (s)
+     - 217
+     - 192
+     - 249
+     - 276
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - tank_g, tank_d
+     - analog
+     - coil terminals, the gate and the drain of M1
+   * - iref
+     - analog in
+     - 20 uA drawn out of the pin by the radio's bias block
+   * - bias_en
+     - digital in
+     - powers the reference, filter and DAC, whose current flows into a dummy
+   * - osc_en
+     - digital in
+     - steers the settled current into the core and enables the buffer
+   * - dac[3:0]
+     - digital in
+     - core current in steps of 140 uA over a 40 uA base, nominal code 8 (1160 uA)
+   * - bank[2:0]
+     - digital in
+     - coarse tuning, a larger code lowers f0 by about 1.5 % a step
+   * - lo
+     - digital out
+     - rail-to-rail LO into the 100 fF mixer load
+
+Modes and sequence
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - bias_en
+     - osc_en
+     - Behaviour
+   * - off
+     - 0
+     - 0
+     - gate line and cascode bias at vdd, iref branch open, leakage only
+   * - bias
+     - 1
+     - 0
+     - the DAC current flows into the dummy while the filter settles through its bypass
+   * - run
+     - 1
+     - 1
+     - bypass open, current steered into the core, buffer enabled
+   * - stop
+     - 1
+     - 0
+     - current back to the dummy, the tank decays
+
+The sequencer pavpierce_seq runs on the 32 MHz reference clock with an asynchronous active-low reset. When run is
+asserted it raises bias_en at the next edge, osc_en 32 cycles later (1000 ns, against the bias bench's
+slowest settling of 618.8 ns) and ready 5 cycles after that (156 ns, against the start-up row's
+150 ns). When run falls, osc_en and ready fall at the next edge and bias_en one cycle later.
+
+Drawn blocks
+------------
+
+Each drawn cell is signed off alone by ``signoff run signoff/CELL.toml`` (kind analog), with one row on its extracted netlist at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Verdict
+     - DRC
+     - LVS
+     - Row
+     - Limit
+     - Worst
+     - Area (um2)
+   * - osc_core
+     - PASS
+     - pass
+     - pass
+     - distance from 2.40 GHz of the drawn core's small-signal oscillation at the nominal DAC code and the bank code nearest it, with the coil and the LO buffer's measured input load (extracted)
+     - at most 1 %
+     - 0.5525
+     - 30556
+   * - pierce_core
+     - PASS
+     - pass
+     - pass
+     - transconductance of the drawn core at 1.16 mA and 2.4 GHz, from its two-port Y (extracted)
+     - at least 14 mS
+     - 16.01
+     - 5935
+   * - cap_bank
+     - PASS
+     - pass
+     - pass
+     - least Q of the drawn bank between tank_g and tank_d at 2.4 GHz over codes 1 to 7 (extracted)
+     - at least 40
+     - 60.87
+     - 8179
+   * - bias_dac
+     - PASS
+     - pass
+     - pass
+     - core current of the drawn DAC at code 8 into the core's drain voltage, 1160 uA within 5 % (extracted)
+     - at least 1102, at most 1218 uA
+     - 1112
+     - 10985
+
+Porting note, in short
+----------------------
+
+pavpierce takes its bias from the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), with Icrit = Gmcrit n UT and x = V / (n UT), as in "Low-power radio design for the IoT", Exercise 10, Problem 1. The worked example assumes a device in weak inversion with a slope factor n = 1.3, a noise factor gamma = 1.2 and UT = 25.87 mV. In sg13_lv at 2.4 GHz the weak-inversion slope factor n0 is close to the example's (1.25 to 1.49), but M1 is biased at an inversion coefficient of 1.36, where n_eff = Ib / (gm UT) is 2.4 to 3.3 and replaces n. M1 alone has a gamma near 0.8, while the drain noise with the DAC and buffer attached gives a gamma_eq near 1.5. UT holds at 27 C only, and the tank's effective Q is 8.3 to 8.6 against the coil's 10. The sections below give each figure per corner, and why M1 does not sit in weak inversion.
+
+Every figure below comes from the model bench (``signoff sim signoff/pavpierce.toml model --corner CORNER``) on osc_core extracted with wire resistance, beside the drawn pierce_core, cap_bank and bias_dac and the lo_buffer schematic, unless the text names another bench. The slope factor n0 is read from the bench's .dc sweep of the drawn pierce_core, as the least value of 1 / (UT dln(Id)/dVg) where the drain current lies between 1e-5 and 1e-3 of the bias current (IC of about 1e-5 to 1e-3).
+
+The whole note is doc/porting.rst.
 
 Curves
 ------
@@ -306,6 +644,52 @@ Curves
 
    Gate voltage and LO output from osc_en at tt, from the osc bench's transient (extracted osc_core).
 
+.. figure:: plots/amplitude_code.png
+
+   Peak gate amplitude against DAC code at tt: the model on M1's own transfer curve (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise against offset at each corner from the model (model bench), an estimate built from ngspice .noise and the Pierce equations, not a periodic noise analysis.
+
 .. figure:: plots/osc_core_layout.png
 
    osc_core as drawn: pierce_core under the coil terminals, cap_bank below it and bias_dac at the bottom.
+
+Checks skipped, waived or unmet
+-------------------------------
+
+The run's verdict was OPEN. Only SIGNOFF PASS signs the IP off.
+
+- Check logic did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
+- Check liberty did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
+- Check arcs did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
+- Check reference did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
+- spec: core_dac_noise fail: 1.39722 dB (at most 1) at ff_cold; 4 values from 1.3632 to 1.3972, 4 outside
+- spec, note: lo_buffer: simulated from the SPICE netlist, with no layout extracted
+- spec, note: supply_current: the specification bounds the supply current at the typical corner only
+- spec, note: lo_output_typ: the whole circuit's function at the typical corner alone, beside the every-corner row lo_output
+- spec, note: sg13g2_buf_1, lo_buffer: simulated from the SPICE netlist, with no layout extracted
+- spec, note: sequencer_bench: the logic bench runs in Icarus, where no process corner applies
+- spec, note: sequencer_setup_slack: the flow script times its own slow and fast corners with a 5 % derate
+- spec, note: sequencer_hold_slack: the flow script times its own slow and fast corners with a 5 % derate
+- spec, note: sequencer_routing: the routed database is the same at every corner
+- spec, note: stretch row phase_noise_typ, met on the schematic: -115.368 dBc/Hz (at most -114) at tt
+- spec, note: stretch row dac_mismatch, met: 2.553737 % (at most 4) at tt, sigma of 30 samples
+- spec, note: core_inversion: the inversion level is budgeted at the typical corner, where the sEKV specific current of 708 nA per square applies
+- spec, note: buffer_current: the buffer's current is budgeted at the typical corner, as the supply current row is
+- spec, note: lu_b_reach: the reach is drawn geometry and is the same at every corner, so it is measured once
+- spec, note: wide_metal: the gaps are drawn geometry and are the same at every corner, so they are measured once
+- spec, note: commands that simulate no corner: seq_sim (the sequencer's testbench runs in Icarus, where no process, supply or temperature corner applies), seq_flow (the flow times the routed sequencer at the standard cells' own slow and fast corners with a 5 % derate, whatever the analog corner), layout_rules (it measures drawn geometry, which no process, supply or temperature corner changes)
+- spec, note: the project's own commands, whose figures are taken as printed: osc, model, seq_sim, seq_flow, bias, core_op, core_noise, layout_rules
+- Check rebuilt did not apply: no [[rebuilt]] view is listed.
+- Check goals did not apply: no [[goal]] has a bound.
+
+Open items of ``signoff/pending``, each with its reason:
+
+- ``pavpierce:spec:core_dac_noise``: 1.36 to 1.40 dB at every corner on the extracted leaves (worst 1.397 dB at ff_cold; 1.32 to 1.36 dB on the schematic) against 1 dB, after three recorded attempts (doc/failures.rst, Bias DAC): the DAC, bank and buffer add 1.8e-22 A2/Hz at 2.4 GHz to M1's own 2.3e-22 (core_noise, tt), 1.66e-22 of it from the DAC (a .noise breakdown outside the benches), and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees, while the two PMOS of the stack have 0.51 V between them at ss_cold; out of reach in this architecture
+- ``crossing_ib_nominal``: the DAC's code-8 current is 1247.5 uA at ff, 85 C, 1.32 V with slow passives, 7.5 % above 1160 uA against the own row ib_nominal's 5 % (dac, extracted bias_dac, make crossings); it is 1212.8 uA at ff, 85 C, 1.08 V and 1202.1 uA at ff_cold, so the excess grows with supply and temperature at the fast corner (its cause is not analysed yet); the oscillator there keeps 192.9 mV of gate amplitude and 2.45 mA (osc), inside their rows; the DAC is not mended yet
+- ``layout_lu_b``: tool: the kit's KLayout deck keeps as LU.b only the N+ active in PWell that does not interact with the ties grown by 20 um, so it leaves out an N+ area of which one part lies within 20 um of a tie and another beyond (a 40 um NMOS strip tied at one end passes it with 39.5 um of N+ out of reach); the own bench layout_rules measures every part of N+ active outside NWell against the contacted ties, and its row lu_b_reach holds the farthest to 20 um
+- ``layout_wide_metal``: tool: the kit's deck, which signoff's drc runs, misses the spacing between two wide lines: its M2.e passes two 2 um Metal2 lines 0.22 um apart over 10 um while it flags a 2 um and a 0.3 um line at the same gap (run_drc.py --table=metaln on a test cell), so a wide line drawn 0.22 um from a wide neighbour passes drc; the own bench layout_rules measures the wide-line spacing as the specification states it (0.22, 0.24, 0.6 and 5 um) and its row wide_metal stands in
+- ``varactor_tune``: the fine varactor tune follows once the specification is met
+- ``cross_coupled``: the complementary cross-coupled variant follows once the specification is met

@@ -17,6 +17,27 @@ SEQUENCER = ROOT / "rtl/pavpierce_seq.sv"
 PORTING = ROOT / "doc/porting.rst"
 CLOCK_MHZ = 32.0
 DRAWN = ["osc_core", "pierce_core", "cap_bank", "bias_dac"]
+MODEL_RUN = ROOT / "build/signoff/pavpierce/spec/model"
+MODEL_FIGURES = [
+    ("bank_code", "bank code nearest 2.40 GHz in the model's network", "{:.0f}"),
+    ("f0_model_mhz", "f0 of the network at that code (MHz)", "{:.1f}"),
+    ("gmcrit_ms", "Gmcrit of the network (mS)", "{:.3f}"),
+    ("n0", "weak-inversion slope factor n0", "{:.3f}"),
+    ("n_eff", "n_eff = Ib / (gm UT)", "{:.3f}"),
+    ("ut_mv", "UT (mV)", "{:.2f}"),
+    ("icrit_ua", "Icrit = Gmcrit n_eff UT (uA)", "{:.1f}"),
+    ("chi", "chi at the model's amplitude", "{:.3f}"),
+    ("q_eff", "effective tank Q", "{:.2f}"),
+    ("gamma_eq", "gamma_eq with the DAC and buffer attached", "{:.3f}"),
+    ("dac_noise_db", "DAC's share of the drain noise (dB)", "{:.2f}"),
+    ("amp_model_mv", "gate amplitude, model on M1's transfer curve (mV)", "{:.1f}"),
+    ("amp_bessel_mv", "gate amplitude, Bessel ratio with n_eff (mV)", "{:.1f}"),
+    ("amp_tran_mv", "gate amplitude, transistors (mV)", "{:.1f}"),
+    ("amp_error_signed_pct", "model against transistors (%)", "{:+.2f}"),
+    ("pn_1mhz_dbc", "phase noise at 1 MHz (dBc/Hz)", "{:.1f}"),
+    ("fom_dbc", "FoM (dBc/Hz)", "{:.1f}"),
+    ("cpu_s", "bench CPU time (s)", "{:.0f}"),
+]
 OUT = ROOT / "doc/datasheet.rst"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
@@ -248,6 +269,31 @@ def porting():
     return "\nPorting note, in short\n----------------------\n\n" + summary + "\n\nThe whole note is doc/porting.rst.\n"
 
 
+def model_table():
+    """The model bench's figures at every corner."""
+    lines = ["", "Model at every corner", "---------------------", "",
+             "The model bench feeds the Pierce equations from block runs of the extracted osc_core and leaves at each "
+             "corner, and compares their amplitude with one transistor transient at the same codes. These figures are "
+             "model figures, except the transistors' amplitude.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
+    found = {}
+    for corner in CORNERS:
+        path = MODEL_RUN / corner / "command.log"
+        if not path.is_file():
+            raise OSError(f"{path} is missing: run signoff first")
+        found[corner] = {}
+        for line in path.read_text().split("\n"):
+            name, equals, value = line.partition(" = ")
+            if equals:
+                found[corner][name.strip()] = float(value)
+    for name, about, form in MODEL_FIGURES:
+        missing = [corner for corner in CORNERS if name not in found[corner]]
+        if missing:
+            raise ValueError(f"the model run at {', '.join(missing)} printed no {name}")
+        lines += [f"   * - {about}", *(f"     - {form.format(found[corner][name])}" for corner in CORNERS)]
+    return "\n".join(lines) + "\n"
+
+
 def drawn_blocks():
     """Each drawn block's own configuration: its verdict, DRC, LVS and row on the extracted netlist."""
     lines = ["", "Drawn blocks", "------------", "",
@@ -300,7 +346,7 @@ def open_checks():
 def main():
     print("datasheet: reading", VALUES.relative_to(ROOT))
     measured = read_values()
-    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
+    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + model_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
             + open_checks())
     OUT.write_text(text)
     print("datasheet: wrote", OUT.relative_to(ROOT))

@@ -13,15 +13,15 @@ pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2 (sg1
 
 ## Results
 
-The extracted figures are from one `signoff run signoff/pavpierce.toml` of this version: osc_core drawn and extracted with its wire resistance (222 MOS), lo_buffer as its schematic, at tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 8 fixed-seed mismatch samples at tt. The schematic column is the first cut's whole run, on the xschem leaves with estimated wire loads. Each value is the worst corner, named in brackets.
+The extracted figures are from the `signoff run signoff/pavpierce.toml` of one `.ci/run` on a clean clone of this version: osc_core drawn and extracted with its wire resistance (222 MOS), lo_buffer as its schematic, at tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 8 fixed-seed mismatch samples at tt. The schematic column is the first cut's whole run, on the xschem leaves with estimated wire loads. Each value is the worst corner, named in brackets.
 
 | Row | Limit | Extracted (worst corner) | Schematic, first cut | Bench |
 |---|---|---|---|---|
-| f0 from 2.40 GHz at the nearest bank code | at most 1 % | 0.383 % (ss_hot) | 0.464 % (ss_hot) | osc |
-| Start-up, osc_en to 90 % of the final amplitude | at most 150 ns | 17.7 ns (ss_hot) | 20.5 ns (ss_hot) | osc |
-| Peak gate amplitude, DAC code 8 | 100 to 300 mV | 174.7 mV (ss_hot) to 195.6 mV (ff_cold) | 175.0 to 191.4 mV | osc |
-| Amplitude over 8 mismatch samples at tt | 100 to 300 mV | 173.7 to 192.0 mV | 170.6 to 183.6 mV | osc |
-| Frequency pushing, 1.08 to 1.32 V | at most 40 MHz/V | 15.1 MHz/V (ff_cold) | 25.8 MHz/V (ff_cold) | osc |
+| f0 from 2.40 GHz at the nearest bank code | at most 1 % | 0.381 % (ss_hot) | 0.464 % (ss_hot) | osc |
+| Start-up, osc_en to 90 % of the final amplitude | at most 150 ns | 17.6 ns (ss_hot) | 20.5 ns (ss_hot) | osc |
+| Peak gate amplitude, DAC code 8 | 100 to 300 mV | 175.5 mV (ss_hot) to 196.3 mV (ff_cold) | 175.0 to 191.4 mV | osc |
+| Amplitude over 8 mismatch samples at tt | 100 to 300 mV | 174.4 to 192.7 mV | 170.6 to 183.6 mV | osc |
+| Frequency pushing, 1.08 to 1.32 V | at most 40 MHz/V | 15.3 MHz/V (ff_cold) | 25.8 MHz/V (ff_cold) | osc |
 | Supply current, buffer included | at most 3.2 mA at tt | 2.08 mA (tt) | 2.08 mA | osc |
 | LO swing at the 100 fF load | at least 80 % at tt | 103.9 % (tt) | 103.8 % | osc |
 | Buffer loop phase margin | at least 45 deg | 90.2 deg (ss_hot) | 90.2 deg (ss_hot) | buffer (schematic in both) |
@@ -33,12 +33,12 @@ The extracted figures are from one `signoff run signoff/pavpierce.toml` of this 
 | Sequencer testbench failures (logic) | 0 | 0 of 74,290 checks | not built | seq_sim |
 | Sequencer setup and hold slack, slow and fast, 5 % derate (logic) | at least 0 ns | 17.03 ns and 0.108 ns | not built | seq_flow |
 | Sequencer route violations (logic) | 0 | 0 | not built | seq_flow |
-| Code 0 above 2.40 GHz (own) | at least 0.25 % | 0.42 % (ss_cold); 4.19 % in every sample | 0.38 % (ss_cold) | osc |
+| Code 0 above 2.40 GHz (own) | at least 0.25 % | 0.42 % (ss_cold); 4.18 % in every sample | 0.38 % (ss_cold) | osc |
 | Code 7 below 2.40 GHz (own) | at least 0.25 % | 1.00 % (ff_cold); 5.13 % in every sample | 0.88 % (ff_cold) | osc |
-| gm / Gmcrit of M1 with the tank lines (own) | at least 1.35 | 1.427 (ss_hot) | 1.413 (ss_hot) | core_op |
+| gm / Gmcrit of M1 with the tank lines (own) | at least 1.35 | 1.431 (ss_hot) | 1.413 (ss_hot) | core_op |
 | fT of M1 (own) | at least 9.6 GHz | 14.09 GHz (ss_hot) | 14.27 GHz (ss_hot) | core_op |
 | Inversion coefficient of M1 (own) | at most 2 | 1.363 (tt) | 1.353 | core_op |
-| C1 against C2 with every parasitic (own) | at most 5 % | 0.30 % (ss_cold) | 1.07 % (ss_cold) | core_op |
+| C1 against C2 with every parasitic (own) | at most 5 % | 0.31 % (ss_cold) | 1.07 % (ss_cold) | core_op |
 | Core current at code 8 (own) | 1102 to 1218 uA | 1111.9 uA (ss_cold) to 1202.1 uA (ff_cold) | 1117 to 1195 uA | dac |
 | Bias settling after bias_en, to 1 % (own) | at most 1000 ns | 618.8 ns (ss_cold) | 610.6 ns (ss_cold) | bias |
 | Largest bank step (own) | at most 1.6 % | 1.51 % (ss_cold) | 1.58 % (ss_cold) | bank |
@@ -70,7 +70,7 @@ The model bench's figures at each corner (model, fed by the extracted osc_core a
 
 ![osc_core as drawn](doc/plots/osc_core_layout.png)
 
-The whole extracted IP holds 230 MOS devices: 222 in osc_core (79 NMOS and 143 PMOS) and 8 in lo_buffer. One osc run at a corner takes 18,276 time points and 464 to 507 s of CPU, and a mismatch sample 10,014 points and 253 to 319 s.
+The whole extracted IP holds 230 MOS devices: 222 in osc_core (79 NMOS and 143 PMOS) and 8 in lo_buffer. One osc run at a corner takes 18,276 time points and 533 to 624 s of CPU, and a mismatch sample 10,014 points and 305 to 344 s (the CI run below). `.ci/run` on a clean clone took 1761 s on 8 cores, of which the whole sign-off of pavpierce took 1255 s for its rows and 335 s for its five faults.
 
 ## Set-up and use
 
@@ -101,23 +101,23 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
 ## Design
 
-**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 14.7 GHz at tt. C1 is four cap_cmim of 17.35 um square, C2 four of 16.66 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2268 fF and 2272 fF at bank code 3, match within 0.15 % (core_op, tt).
+**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 14.7 GHz at tt. C1 is four cap_cmim of 17.35 um square, C2 four of 16.66 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2268 fF and 2272 fF at bank code 3, match within 0.15 % (core_op, tt, CI run).
 
 **Bias by the Bessel ratio.** Gmcrit is solved on the small-signal network of the extracted osc_core: core_op injects currents at tank_g and tank_d, builds Y of the whole circuit with the tank lines' resistance, takes M1's gm out as Re(Y21 - Y12), and finds the real transconductance and frequency at which det(Y) vanishes with the coil. n_eff = Ib / (gm UT) and UT come from M1's operating point, whose fingers the bench finds by their nets, since Magic renames them. The Bessel ratio then gives the bias for the 150 mV target:
 
-| Quantity | Value at tt (core_op, extracted) |
+| Quantity | Value at tt (core_op and osc, extracted, CI run) |
 |---|---|
-| Gmcrit at bank code 3 | 11.00 mS |
+| Gmcrit at bank code 3 | 10.97 mS |
 | small-signal gm of M1 | 16.56 mS |
 | n_eff | 2.68 |
 | UT | 25.86 mV |
 | x = V / (n_eff UT) | 2.167 |
 | chi = x I0(x) / (2 I1(x)) | 1.498 |
-| Icrit = Gmcrit n_eff UT | 0.761 mA |
-| Ib from the Bessel ratio | 1.140 mA |
+| Icrit = Gmcrit n_eff UT | 0.759 mA |
+| Ib from the Bessel ratio | 1.137 mA |
 | Ib at code 8 (58 units of 20 uA: 7 per LSB and a base of 2) | 1.188 mA |
-| Gate amplitude the Bessel ratio predicts at that Ib | 160.8 mV |
-| Gate amplitude of the transistors (osc) | 186.2 mV |
+| Gate amplitude the Bessel ratio predicts at that Ib | 161.5 mV |
+| Gate amplitude of the transistors (osc) | 186.9 mV |
 
 The transistor amplitude is 16 % above the Bessel prediction with n_eff, because M1 near moderate inversion limits more gently than the exponential law assumes.
 
@@ -167,29 +167,29 @@ The flow's SPEF comes from the platform's single extraction rule set, so both co
 
 | Corner | LO swing | ready after run | Time points | CPU |
 |---|---|---|---|---|
-| tt | 103.2 % | 1162 ns | 10,500 | 531 s |
-| ss_hot | 94.6 % | 1162 ns | 7,084 | 257 s |
-| ss_cold | 102.0 % | 1162 ns | 8,348 | 309 s |
-| ff_cold | 102.6 % | 1162 ns | 12,662 | 618 s |
+| tt | 103.2 % | 1162 ns | 10,501 | 438 s |
+| ss_hot | 94.6 % | 1162 ns | 7,087 | 273 s |
+| ss_cold | 102.0 % | 1162 ns | 8,357 | 336 s |
+| ff_cold | 102.6 % | 1162 ns | 12,663 | 523 s |
 
-These figures are from `signoff sim signoff/pavpierce.toml system --corner CORNER` on osc_core extracted with wire resistance.
+These figures are from the CI run of the results table, on osc_core extracted with wire resistance.
 
 ## Benches
 
 | Bench | Kind | What it measures | CPU per run (extracted) |
 |---|---|---|---|
-| osc | Python command (`benches/osc.py`), on osc_core and lo_buffer | Settles the bias by an operating point with osc_en low and checks it, takes each bank code's frequency from the small-signal determinant of the same netlist, runs one transient from the settled bias at the code nearest 2.40 GHz, then moves the supply between 1.08 and 1.32 V. Trapezoidal integration at a 4 ps step, at most 20,000 time points. | 464 to 507 s; a mismatch sample 253 to 319 s |
-| core_op | Python command, on osc_core and lo_buffer | M1's operating point, Gmcrit from the two-port Y, the tank's capacitances, and the Bessel bias | 49 to 91 s |
-| core_noise | Python command, on the leaves | drain noise at 2.4 GHz with and without the DAC and buffer | 1.0 to 1.6 s |
-| dac | DC deck | core current at every code | 3.0 to 4.6 s |
-| bias | transient deck | settling after bias_en, the hand-over at osc_en, the iref pin with bias_en low | 33 to 37 s |
-| bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency | 13 to 26 s |
-| buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current | 6.4 to 7.2 s |
+| osc | Python command (`benches/osc.py`), on osc_core and lo_buffer | Settles the bias by an operating point with osc_en low and checks it, takes each bank code's frequency from the small-signal determinant of the same netlist, runs one transient from the settled bias at the code nearest 2.40 GHz, then moves the supply between 1.08 and 1.32 V. Trapezoidal integration at a 4 ps step, at most 20,000 time points. | 533 to 624 s; a mismatch sample 305 to 344 s |
+| core_op | Python command, on osc_core and lo_buffer | M1's operating point, Gmcrit from the two-port Y, the tank's capacitances, and the Bessel bias | 44 to 77 s |
+| core_noise | Python command, on the leaves | drain noise at 2.4 GHz with and without the DAC and buffer | 1 to 2 s |
+| dac | DC deck | core current at every code | 1 to 2 s |
+| bias | transient deck | settling after bias_en, the hand-over at osc_en, the iref pin with bias_en low | 29 to 32 s |
+| bank | AC deck | the bank's capacitance and Q per code, and each code's small-signal frequency | 11 to 32 s |
+| buffer | AC and transient deck | loop gain of the resistor feedback, loading of the tank, swing, duty cycle and current | 3 to 4 s |
 | layout_rules | Python command (`scripts/layout_rules.py`), no corners | the farthest distance from any part of N+ active outside NWell to a contacted substrate tie, and the gaps under the wide-line spacing, on every drawn cell | 11 s |
-| model | Python command (`benches/model.py`), on osc_core, lo_buffer and the three leaves | the tank per bank code, M1's operating point, transfer curve and drain noise, the model's Gmcrit, amplitude and phase noise at the code nearest 2.40 GHz, and one transient there at a 10 ps step | 160 to 244 s |
-| system | transient deck (`benches/system.sp`), on osc_core and lo_buffer with pavpierce_seq in Icarus | the whole IP with its sequencer from reset to a running LO, and the LO swing after ready | 257 to 618 s |
+| model | Python command (`benches/model.py`), on osc_core, lo_buffer and the three leaves | the tank per bank code, M1's operating point, transfer curve and drain noise, the model's Gmcrit, amplitude and phase noise at the code nearest 2.40 GHz, and one transient there at a 10 ps step | 192 to 276 s |
+| system | transient deck (`benches/system.sp`), on osc_core and lo_buffer with pavpierce_seq in Icarus | the whole IP with its sequencer from reset to a running LO, and the LO swing after ready | 273 to 523 s |
 | seq_sim | Python command, no corners | the sequencer's Icarus testbench | 0.5 s |
-| seq_flow | Python command, no corners | the stock OpenROAD flow and OpenSTA at the slow and fast corners | about 70 s |
+| seq_flow | Python command, no corners | the stock OpenROAD flow and OpenSTA at the slow and fast corners | 61 s |
 | core_small, core_leaf, bank_leaf, dac_leaf | decks of the drawn blocks' own configurations | one row on each drawn block alone | |
 
 Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s, and the CPU times above are from the signoff run of the results table.
