@@ -2,7 +2,7 @@
 
 ## Set-up and flow
 
-Leaves are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/spice/`. The top level, `spice/pavpierce.spice`, is written by hand. Benches are plain ngspice decks in `benches/`, except `osc`, which is a Python command. `signoff sim signoff/pavpierce.toml BENCH --corner CORNER` runs one bench at one corner while you design, and `make BENCH CORNER=...` does the same. Run one ngspice at a time per worker with `set num_threads=1` (signoff sets it), and take limits on runs by count (time points, samples) rather than by seconds.
+Leaves are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/spice/`. The top level, `spice/pavpierce.spice`, and osc_core's schematic, `spice/osc_core.spice`, are written by hand. `make layouts` draws the four cells from `layout/CELL.tcl` into `build/gds/`, and `make cosim` compiles pavpierce_seq for the system bench's d_cosim. Benches are plain ngspice decks in `benches/`, except the Python commands osc, core_op, core_noise, bias, model, layout_rules, seq_sim and seq_flow. A command bench prints its figures and CPU time through `spice_run.report`, and finds M1 and other devices by their nets (`benches/netlist.py`), since Magic renames the devices of a drawn cell. seq_flow needs `FLOW_HOME` set to the OpenROAD flow. `signoff sim signoff/pavpierce.toml BENCH --corner CORNER` runs one bench at one corner while you design, and `make BENCH CORNER=...` does the same. Run one ngspice at a time per worker with `set num_threads=1` (signoff sets it), and take limits on runs by count (time points, samples) rather than by seconds.
 
 Every plain deck ends its `.control` section with `rusage everything`, which the post script reads as the bench's CPU time. A failed `.meas` keeps an old value, and a failed operating point falls back to a transient one without an error, so a bench that relies on either must check it.
 
