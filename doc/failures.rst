@@ -189,8 +189,8 @@ A printed value split by a note
 Amplitude search ran off the curve
    The current balance doubled its upper bound until the fundamental fell short, and at DAC codes 12 to 15 the doubled swing (about 0.48 V) left the swept gate range, although the answer (265 to 337 mV at tt) lay inside it. The bound now grows by a quarter at a time, and where the next step would leave the curve it is bisected to the widest swing that the curve holds.
 
-C2 side fault checked by hand
-   The C2 side fault (c2_side_slip) was checked by applying its patch to a copy of the project, rebuilding the layouts and running core_op at the four corners. core_balance missed at every corner (20.2, 20.9, 21.3 and 19.0 % against 5 %), core_gm_margin only at ss_hot (1.334), and the small-signal code moved from 3 to 5 at tt with Gmcrit from 10.97 to 11.36 mS. signoff's faults group was started once but was stopped, because its clean pass ran every spec row, the osc transient included.
+C3 at four times its size could not be drawn
+   The model's planted fault was first to be C3 drawn at four times its area, which raises Gmcrit and moves the model's amplitude and phase noise. At 18 um a side, C3's bottom plate overlaps C1's Metal5 tongue in pierce_core, which shorts tank_g to tank_d, so the fault would break the circuit rather than move a figure. The fault is C2 drawn at 14.66 um a side instead of 16.66 um (c2_side_slip), which moves Gmcrit and the C1, C2 balance. Patched by hand on a copy and run by core_op at the four corners, core_balance missed at every corner (19.0 to 21.3 % against 5 %).
 
 Gate sweep too short at ff_cold
    At ff_cold the model's amplitude at DAC code 15 (about 349 mV about a mean gate voltage of 0.32 V) needed the gate below the sweep's lower end of -0.027 V, and the bench failed. The gate is swept 0.6 V either side of its operating point instead of 0.5 V.
@@ -244,3 +244,15 @@ Icarus run twice by one deck
 
 XSPICE tightened the step control
    With any code model in the circuit, ngspice cuts trtol from 7 to 1. On the schematic at tt the run took 29,942 time points, 28,524 of them after osc_en (5.5 ps a step), and 45 s of CPU, which would have been 15 to 19 minutes on the drawn IP. The deck sets xtrtol to 7 (15,937 points) and reltol to 3e-4 (11,075 points), and the LO swing moved from 104.2 % to 103.4 % of vdd. The drawn IP then took 8,348 points and 309 s at ss_cold.
+
+Sequencer
+---------
+
+An empty FLOW_HOME ran the project's own Makefile
+   seq_flow.py checked for FLOW_HOME/Makefile, and with FLOW_HOME empty that path is the project's own Makefile, so the flow ran the wrong make and failed after its old results had been deleted. The script refuses an unset, empty or relative FLOW_HOME and one without the ihp-sg13g2 platform, and a pytest covers it.
+
+Corner crossings
+----------------
+
+DAC current high at fast transistors, 85 C and 1.32 V
+   At the crossing of ff, 85 C and 1.32 V with slow passives, the drawn DAC gave 1247.5 uA at code 8, 7.5 % above 1160 uA against the own row's 5 % (dac, make crossings). It gives 1212.8 uA at ff, 85 C and 1.08 V and 1202.1 uA at ff_cold, so the error grows with supply and temperature at the fast corner. The cause is not analysed yet, and no fix is made. The case is listed in signoff/pending, and the oscillator there meets its rows (192.9 mV, 2.45 mA).

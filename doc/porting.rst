@@ -3,7 +3,7 @@ Porting the weak-inversion Pierce to sg13_lv
 
 pavpierce takes its bias from the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), with Icrit = Gmcrit n UT and x = V / (n UT), as in "Low-power radio design for the IoT", Exercise 10, Problem 1. The worked example assumes a device in weak inversion with a slope factor n = 1.3, a noise factor gamma = 1.2 and UT = 25.87 mV. In sg13_lv at 2.4 GHz the weak-inversion slope factor n0 is close to the example's (1.25 to 1.49), but M1 is biased at an inversion coefficient of 1.36, where n_eff = Ib / (gm UT) is 2.4 to 3.3 and replaces n. M1 alone has a gamma near 0.8, while the drain noise with the DAC and buffer attached gives a gamma_eq near 1.5. UT holds at 27 C only, and the tank's effective Q is 8.3 to 8.6 against the coil's 10. The sections below give each figure per corner, and why M1 does not sit in weak inversion.
 
-Every figure below comes from the model bench (``signoff sim signoff/pavpierce.toml model --corner CORNER``) on osc_core extracted with wire resistance, beside the drawn pierce_core, cap_bank and bias_dac and the lo_buffer schematic, unless the text names another bench. The slope factor n0 is read from the bench's .dc sweep of the drawn pierce_core, as the least value of 1 / (UT dln(Id)/dVg) where the drain current lies between 1e-5 and 1e-3 of the bias current (IC of about 1e-5 to 1e-3).
+Every figure below comes from the model bench (``signoff sim signoff/pavpierce.toml model --corner CORNER``) on osc_core extracted with wire resistance, beside the drawn pierce_core, cap_bank and bias_dac and the lo_buffer schematic, unless the text names another bench, and the model bench of the CI run (`signoff run`) gave the same figures to the digits shown. These are model figures, except the transistors' amplitude, which is extracted. The slope factor n0 is read from the bench's .dc sweep of the drawn pierce_core, as the least value of 1 / (UT dln(Id)/dVg) where the drain current lies between 1e-5 and 1e-3 of the bias current (IC of about 1e-5 to 1e-3).
 
 Assumptions against sg13_lv
 ---------------------------

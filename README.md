@@ -50,7 +50,7 @@ The extracted figures are from the `signoff run signoff/pavpierce.toml` of one `
 
 Every locked row is met at every corner and sample: the transistor rows on the extracted core, phase noise and model agreement on the model fed by runs of the extracted core at the same corner, and the sequencer's rows on its RTL and routed netlist. Phase noise is an estimate built from ngspice .noise and the Pierce equations, not a periodic noise analysis, because ngspice has none. The drawn blocks' own configurations each pass (`signoff run signoff/CELL.toml`, DRC clean and LVS matched): osc_core's small-signal frequency at the nominal codes is within 0.55 % of 2.40 GHz (ss_hot), pierce_core's transconductance at 1.16 mA is at least 16.0 mS (ss_hot), cap_bank's least Q alone is 60.9 (ss_hot), and bias_dac gives 1111.9 to 1202.1 uA at code 8.
 
-The model bench's figures at each corner (model, fed by the extracted osc_core and leaves):
+The model bench's figures at each corner (model, fed by the extracted osc_core and leaves, CI run; the transistors' amplitude is extracted):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
 ## Design
 
-**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 14.7 GHz at tt. C1 is four cap_cmim of 17.35 um square, C2 four of 16.66 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2268 fF and 2272 fF at bank code 3, match within 0.15 % (core_op, tt, CI run).
+**Core.** M1 is one sg13_lv_nmos of W = 160 um, L = 0.13 um in 16 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.19 mA it sits at an inversion coefficient of 1.36 (sEKV specific current of 708 nA per square), with fT at 14.7 GHz (core_op at tt, extracted, CI run). C1 is four cap_cmim of 17.35 um square, C2 four of 16.66 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2268 fF and 2272 fF at bank code 3, match within 0.15 % (core_op, tt, CI run).
 
 **Bias by the Bessel ratio.** Gmcrit is solved on the small-signal network of the extracted osc_core: core_op injects currents at tank_g and tank_d, builds Y of the whole circuit with the tank lines' resistance, takes M1's gm out as Re(Y21 - Y12), and finds the real transconductance and frequency at which det(Y) vanishes with the coil. n_eff = Ib / (gm UT) and UT come from M1's operating point, whose fingers the bench finds by their nets, since Magic renames them. The Bessel ratio then gives the bias for the 150 mV target:
 
@@ -121,11 +121,11 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
 The transistor amplitude is 16 % above the Bessel prediction with n_eff, because M1 near moderate inversion limits more gently than the exponential law assumes.
 
-**Cap bank.** Three binary units, each a pair of cap_cmim (9.19, 12.93 and 18.24 um square) mirrored about the axis between the tank lines, with an NMOS switch (64, 128 and 256 um in 9, 13 and 17 fingers) between them on that axis. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.37 to 1.51 % of f0 over the corners, and the bank's least Q is 75.5 at ss_hot (bank, extracted cap_bank in the extracted osc_core).
+**Cap bank.** Three binary units, each a pair of cap_cmim (9.19, 12.93 and 18.24 um square) mirrored about the axis between the tank lines, with an NMOS switch (64, 128 and 256 um in 9, 13 and 17 fingers) between them on that axis. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.37 to 1.51 % of f0 over the corners, and the bank's least Q is 75.5 at ss_hot (bank, extracted cap_bank in the extracted osc_core, CI run).
 
-**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row: the reference, which takes iref through its own cascode, 7, 14, 28 and 56 units gate-switched by dac[0] to dac[3], an always-on base of 2 units, 2 units that feed the cascode bias, and four dummies. Code 8 is 58 units, 1160 uA from a 20 uA reference, and the LSB is 140 uA. An NMOS clamp holds the iref pin near the sink's diode voltage, and a 232 kohm rppd and 5.2 pF cap_cmim filter the gate line (corner 132 kHz, 163 kHz at the fast passives), bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density, and the cascode bias tracks the core's drain voltage to keep the sources' headroom. The sources have 24 to 43 mV above their saturation voltage at the slow corners, and the DAC's noise at 2.4 GHz raises the drain noise by 1.36 to 1.40 dB (core_noise on the extracted leaves, see Open items).
+**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row: the reference, which takes iref through its own cascode, 7, 14, 28 and 56 units gate-switched by dac[0] to dac[3], an always-on base of 2 units, 2 units that feed the cascode bias, and four dummies. Code 8 is 58 units, 1160 uA from a 20 uA reference, and the LSB is 140 uA. An NMOS clamp holds the iref pin near the sink's diode voltage, and a 232 kohm rppd and 5.2 pF cap_cmim filter the gate line (a corner of 132 kHz from the typical values, 163 kHz at the fast passives), bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density, and the cascode bias tracks the core's drain voltage to keep the sources' headroom. The sources have 24 to 43 mV above their saturation voltage at the slow corners (operating points of the schematic DAC, read outside the benches), and the DAC's noise at 2.4 GHz raises the drain noise by 1.36 to 1.40 dB (core_noise on the extracted leaves, CI run, see Open items).
 
-**LO buffer.** Two 38 fF cap_cmim couple tank_d separately into the NMOS and PMOS gates of stage 1. A divider from osc_en sets the NMOS gate at two thirds of osc_en, and the PMOS self-biases through a 52 kohm rppd, so that stage 1 keeps its gain at 1.08 V where VTn + |VTp| is close to vdd. Stage 2 is AC-coupled and self-biased at its own trip point, and stage 3 drives lo. osc_en low leaves the buffer with leakage only and lo at vss. The buffer loads the tank with 32.8 fF and 137 uS at tt (buffer).
+**LO buffer.** Two 38 fF cap_cmim couple tank_d separately into the NMOS and PMOS gates of stage 1. A divider from osc_en sets the NMOS gate at two thirds of osc_en, and the PMOS self-biases through a 52 kohm rppd, so that stage 1 keeps its gain at 1.08 V where VTn + |VTp| is close to vdd. Stage 2 is AC-coupled and self-biased at its own trip point, and stage 3 drives lo. osc_en low leaves the buffer with leakage only and lo at vss. The buffer loads the tank with 32.8 fF and 137 uS at tt (buffer, schematic, CI run).
 
 ## Sequencer
 
@@ -152,7 +152,7 @@ SETTLE covers the slowest bias settling of the bias bench (618.8 ns at ss_cold, 
 
 `make seq_sim` runs the testbench (`benches/seq_tb.sv`) in Icarus. It compares the three outputs with a reference model every cycle over directed and fixed-seed random `run` sequences, asserts `rst_n` between clock edges, and fails on any output that is not 0 in reset or is unknown after it. `make seq_flow` takes the design through the stock OpenROAD flow on ihp-sg13g2 (`flow/`) and times the routed design in OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5 % derate.
 
-| Figure | Value | Limit |
+| Figure (logic, CI run) | Value | Limit |
 |---|---|---|
 | Testbench failures (74,290 checks) | 0 | 0 |
 | Worst setup slack (slow) | 17.03 ns | at least 0 |
@@ -192,7 +192,7 @@ These figures are from the CI run of the results table, on osc_core extracted wi
 | seq_flow | Python command, no corners | the stock OpenROAD flow and OpenSTA at the slow and fast corners | 61 s |
 | core_small, core_leaf, bank_leaf, dac_leaf | decks of the drawn blocks' own configurations | one row on each drawn block alone | |
 
-Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz, and on the first cut the osc bench at tt read 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s, and the CPU times above are from the signoff run of the results table.
+Frequencies are read with trapezoidal integration at 4 ps. An ideal 2.932 nH and 1.500 pF ring at these settings reads 2399.17 MHz (tests/test_ring.py), and on the first cut the osc bench at tt read, on the schematic, 2399.27 MHz at 4 ps and 2399.81 MHz at 2 ps (0.022 % apart, `make osc-half-step`). Each bench prints its CPU time as cpu_s, and the CPU times above are from the signoff run of the results table.
 
 ## Model
 
@@ -242,7 +242,7 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 
 The DAC's share of the drain noise is 1.36 to 1.40 dB at every corner against the 1 dB budget (core_noise, extracted leaves). Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz. The model's phase noise includes this share through gamma_eq and still meets -108 dBc/Hz with 6 dB to spare.
 
-At the corner crossing of fast transistors at 85 C and 1.32 V with slow passives, the DAC's code-8 current is 1247.5 uA, 7.5 % above 1160 uA against the own row's 5 % (`doc/crossings.rst`). The oscillator there still meets every row. The DAC is not mended yet, and the case is listed. At the same crossing the buffer draws 1160 uA against its 900 uA typical budget, which the configuration binds at tt alone.
+At the corner crossing of fast transistors at 85 C and 1.32 V with slow passives, the DAC's code-8 current is 1247.5 uA, 7.5 % above 1160 uA against the own row's 5 % (dac on the extracted bias_dac, `make crossings`, `doc/crossings.rst`). The oscillator there still meets every row. The DAC is not mended yet, and the case is listed. At the same crossing the buffer draws 1160 uA against its 900 uA typical budget, which the configuration binds at tt alone.
 
 Two of the kit's rules are weaker than the specification's, so they stay open as 'tool:' rows with the own check standing in: the kit's LU.b passes an N+ area with any part within 20 um of a tie (layout_rules' lu_b_reach holds every part), and its M2.e misses the gap between two wide lines (layout_rules' wide_metal holds it).
 
