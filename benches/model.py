@@ -23,7 +23,7 @@ TARGET_HZ = 2.40e9
 OFFSET_HZ = 1e6
 COIL_H = 2.932e-9
 COIL_OHMS = 4.4214
-NOMINAL_DAC = 8
+NOMINAL_DAC = osc.NOMINAL_DAC
 BANK_CODES = range(8)
 PLOT_CODES = range(4, 16)
 AC_POINTS = 161
@@ -391,11 +391,7 @@ def main():
 
     # Run the transistors at further DAC codes for the datasheet's plot, when asked
     for dac in sweep_codes():
-        osc.NOMINAL_DAC = dac
-        try:
-            _, other = osc.transient(told, code, push=False)
-        finally:
-            osc.NOMINAL_DAC = NOMINAL_DAC
+        _, other = osc.transient(told, code, push=False, dac_code=dac)
         other_frequency = waveform.frequency(other["time"], other["v(tank_g)"], *osc.FINAL)
         found[f"amp_tran_code{dac}_mv"] = settled_amplitude(other, *osc.FINAL, 1 / other_frequency)[0] * 1e3
 

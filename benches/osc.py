@@ -69,9 +69,9 @@ def driver(name, steps, supply=None):
     return "\n".join(lines + [f"r{name} {name}_drive {name} {DRIVE_OHMS:g}"])
 
 
-def circuit(told, title, supply, bank_steps, osc_steps):
+def circuit(told, title, supply, bank_steps, osc_steps, dac_code=NOMINAL_DAC):
     """The bench around pavpierce, up to its control section; with no bank_steps the bank's levels are steady."""
-    dac = [(NOMINAL_DAC >> bit) & 1 for bit in range(4)]
+    dac = [(dac_code >> bit) & 1 for bit in range(4)]
     return [
         f"* {title} at {told['corner']}",
         f".include {told['header']}",
@@ -146,7 +146,7 @@ def small_signal(told):
     return {code: spice_run.need(values, f"f_small_code{code}", "small_signal") for code in CODES}
 
 
-def transient(told, code, push):
+def transient(told, code, push, dac_code=NOMINAL_DAC):
     """Start from the settled bias at one code, then move the supply between its limits."""
     supply = [(0.0, told["vdd"])]
     stop = FINAL[1]
@@ -156,7 +156,8 @@ def transient(told, code, push):
     folder = Path(told["dir"])
     table = folder / "transient.txt"
     table.unlink(missing_ok=True)
-    lines = circuit(told, "oscillator start-up and supply steps", supply, [(0.0, code)], [(0.0, 0), (ENABLE_AT, 1)])
+    lines = circuit(told, "oscillator start-up and supply steps", supply, [(0.0, code)], [(0.0, 0), (ENABLE_AT, 1)],
+                    dac_code)
     lines += [
         ".control",
         "op",

@@ -107,3 +107,13 @@ def test_only_changing_pins_follow_vdd_by_a_product():
     assert "bosc_en osc_en_drive 0 v=v(vdd)*v(osc_en_logic)" in text
     assert "bbank2 bank2_drive 0 v=0" in text
     assert "bbank1 bank1_drive 0 v=v(vdd)" in text
+
+
+def test_dac_code_sets_its_pins():
+    print("osc: DAC code 12 drives dac3 and dac2 high, dac1 and dac0 low, and code 8 by default")
+    told = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    text = "\n".join(osc.circuit(told, "transient", [(0.0, 1.2)], [(0.0, 3)], [(0.0, 0)], dac_code=12))
+    for bit, high in ((3, True), (2, True), (1, False), (0, False)):
+        assert f"bdac{bit} dac{bit}_drive 0 v={'v(vdd)' if high else '0'}" in text
+    default = "\n".join(osc.circuit(told, "transient", [(0.0, 1.2)], [(0.0, 3)], [(0.0, 0)]))
+    assert "bdac3 dac3_drive 0 v=v(vdd)" in default and "bdac2 dac2_drive 0 v=0" in default
