@@ -7,6 +7,7 @@ from pathlib import Path
 import core_design
 import netlist
 import spice_run
+import two_port
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_FILES = [ROOT / "spice/pavpierce.spice"]
@@ -16,8 +17,8 @@ OPTIONAL_TOP_FILES = [ROOT / "spice/osc_core.spice"]
 BENCH_NETS = ["tank_g", "tank_d", "iref", "bias_en", "osc_en", "dac3", "dac2", "dac1", "dac0",
               "bank2", "bank1", "bank0", "lo", "vdd", "0"]
 
-DECK = """* core operating point at {corner}
-.include {header}
+# the oscillator with its coil, reference and load, as the benches of the assembled core run it
+CIRCUIT = """.include {header}
 .include {netlist}
 {includes}
 .include {root}/benches/parts.spice
@@ -30,7 +31,10 @@ vbench bench_vdd 0 {vdd}
 xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce
 xcoil tank_g tank_d coil
 xsink iref bench_vdd 0 iref_sink
-cload lo 0 100f
+cload lo 0 100f"""
+
+DECK = """* core operating point at {corner}
+{circuit}
 
 * pins, running at the nominal code 8
 rbias_en vdd bias_en 1k
@@ -46,9 +50,7 @@ rbank2 bank2_drive bank2 1k
 rbank1 bank1_drive bank1 1k
 rbank0 bank0_drive bank0 1k
 
-* test currents for the tank's two-port
-itest_g 0 tank_g dc 0 ac 1
-itest_d 0 tank_d dc 0 ac 0
+{test_currents}
 
 * die temperature as a node
 btemp temp_c 0 v=temper
@@ -78,22 +80,7 @@ foreach code 0 1 2 3 4 5 6 7
   let squares = {squares}
   set op_values = ( "$&drain_current" "$&gm_dc" "$&gds" "$&unity" "$&gate" "$&celsius" "$&squares" )
 
-  alter itest_g acmag = 1
-  alter itest_d acmag = 0
-  ac lin 161 2.0g 2.8g
-  set gate_plot = $curplot
-  alter itest_g acmag = 0
-  alter itest_d acmag = 1
-  ac lin 161 2.0g 2.8g
-  let z11 = {{$gate_plot}}.v(tank_g)
-  let z21 = {{$gate_plot}}.v(tank_d)
-  let z12 = v(tank_g)
-  let z22 = v(tank_d)
-  let zdet = z11 * z22 - z12 * z21
-  let y11 = z22 / zdet
-  let y12 = -z12 / zdet
-  let y21 = -z21 / zdet
-  let y22 = z11 / zdet
+{admittance}
   let needed = (y11 * y22 - y12 * y12) / y12
   let needed_im = imag(needed)
   let needed_re = real(needed)
@@ -104,7 +91,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * Take the bench's coil out of Y to leave the tank's capacitances and losses at each node.
   let omega = 2 * pi * frequency
-  let coil = 1 / (4.4214 + j(omega * 2.932e-9))
+  let coil = 1 / ({coil_ohms} + j(omega * {coil_h}))
   let shunt_g = y11 - coil + y12 + coil
   let shunt_d = y22 - coil + y12 + coil
   let across = -(y12 + coil)
@@ -174,14 +161,19 @@ def core_fingers(netlist_files):
     return found
 
 
+def circuit(told, top_files):
+    return CIRCUIT.format(header=told["header"], netlist=told["netlist"], root=ROOT, vdd=told["vdd"],
+                          includes="\n".join(f".include {path}" for path in top_files))
+
+
 def deck(told, fingers):
     def total(parameter):
         return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in fingers)
     squares = " + ".join(f"@n.{path}.nsg13_lv_nmos[w] / @n.{path}.nsg13_lv_nmos[l]" for path in fingers)
-    includes = "\n".join(f".include {path}" for path in told["top_files"])
-    return DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"], includes=includes,
-                       root=ROOT, vdd=told["vdd"], ids=total("ids"), gm=total("gm"), gds=total("gds"),
-                       fug=total("fug"), fingers=len(fingers), squares=squares)
+    return DECK.format(corner=told["corner"], circuit=circuit(told, told["top_files"]),
+                       test_currents=two_port.TEST_CURRENTS, admittance=two_port.admittance("  "),
+                       coil_ohms=two_port.COIL_OHMS, coil_h=two_port.COIL_H, ids=total("ids"), gm=total("gm"),
+                       gds=total("gds"), fug=total("fug"), fingers=len(fingers), squares=squares)
 
 
 def main():

@@ -13,6 +13,7 @@ import core_op
 import netlist
 import osc
 import spice_run
+import two_port
 import waveform
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -21,13 +22,13 @@ import pierce
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 2.40e9
 OFFSET_HZ = 1e6
-COIL_H = 2.932e-9
-COIL_OHMS = 4.4214
+COIL_H = two_port.COIL_H
+COIL_OHMS = two_port.COIL_OHMS
 NOMINAL_DAC = osc.NOMINAL_DAC
 BANK_CODES = range(8)
 PLOT_CODES = range(4, 16)
-AC_POINTS = 161
-AC_BAND = (2.0e9, 2.8e9)
+AC_POINTS = two_port.AC_POINTS
+AC_BAND = two_port.AC_BAND
 TANK_NAMES = ["tank_c1", "tank_c2", "tank_c3", "tank_g1", "tank_g2", "tank_g3", "tank_gm"]
 
 # M1's transfer curve: the drawn leaf's gate swept about its operating point. The drain is held there, because
@@ -46,29 +47,14 @@ POINT_LIMIT = 8_000
 SETTLED_PCT = 2.0
 
 TANK_DECK = """* tank per bank code and operating point per DAC code at {corner}
-.include {header}
-.include {netlist}
-{includes}
-.include {root}/benches/parts.spice
-
-* supplies
-vsupply vdd 0 {vdd}
-vbench bench_vdd 0 {vdd}
-
-* oscillator, coil, reference and load
-xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce
-xcoil tank_g tank_d coil
-xsink iref bench_vdd 0 iref_sink
-cload lo 0 100f
+{circuit}
 
 * pins through 1 kohm, enabled, at DAC code {dac_code}
 rbias_en vdd bias_en 1k
 rosc_en vdd osc_en 1k
 {pins}
 
-* test currents for the tank's two-port
-itest_g 0 tank_g dc 0 ac 1
-itest_d 0 tank_d dc 0 ac 0
+{test_currents}
 
 * die temperature as a node
 btemp temp_c 0 v=temper
@@ -99,22 +85,7 @@ foreach code {bank_codes}
   echo "op_idd_bank$code = $&op_idd"
   echo "op_celsius_bank$code = $&op_celsius"
 
-  alter itest_g acmag = 1
-  alter itest_d acmag = 0
-  ac lin {ac_points} {ac_low} {ac_high}
-  set gate_plot = $curplot
-  alter itest_g acmag = 0
-  alter itest_d acmag = 1
-  ac lin {ac_points} {ac_low} {ac_high}
-  let z11 = {{$gate_plot}}.v(tank_g)
-  let z21 = {{$gate_plot}}.v(tank_d)
-  let z12 = v(tank_g)
-  let z22 = v(tank_d)
-  let zdet = z11 * z22 - z12 * z21
-  let y11 = z22 / zdet
-  let y12 = -z12 / zdet
-  let y21 = -z21 / zdet
-  let y22 = z11 / zdet
+{admittance}
 
   * Take the bench's coil out of Y, and M1's gm with it, to leave the tank's capacitances and losses.
   let omega = 2 * pi * real(frequency)
@@ -186,11 +157,10 @@ def tank_deck(told, fingers, top_files):
     def total(parameter):
         return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in fingers)
     return TANK_DECK.format(
-        corner=told["corner"], header=told["header"], netlist=told["netlist"], root=ROOT, vdd=told["vdd"],
-        includes="\n".join(f".include {path}" for path in top_files), dac_code=NOMINAL_DAC,
+        corner=told["corner"], circuit=core_op.circuit(told, top_files), vdd=told["vdd"], dac_code=NOMINAL_DAC,
         pins=pins(NOMINAL_DAC, told["vdd"]), bank_codes=" ".join(str(code) for code in BANK_CODES),
         dac_codes=" ".join(str(code) for code in PLOT_CODES), ids=total("ids"), gds=total("gds"),
-        ac_points=AC_POINTS, ac_low=f"{AC_BAND[0]:g}", ac_high=f"{AC_BAND[1]:g}", coil_ohms=COIL_OHMS,
+        test_currents=two_port.TEST_CURRENTS, admittance=two_port.admittance("  "), coil_ohms=COIL_OHMS,
         coil_h=COIL_H, tank_names=" ".join(TANK_NAMES))
 
 

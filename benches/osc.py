@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import spice_run
+import two_port
 import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,8 +24,6 @@ LOAD_FARADS = 100e-15
 
 # The bank code is chosen from the small-signal network on the same netlist, since with the tank lines'
 # resistance a transient costs about 30 ms a time point and a transient sweep of eight codes would take an hour.
-AC_POINTS = 161
-AC_BAND = (2.0e9, 2.8e9)
 
 # transient at the chosen code
 ENABLE_AT = 2e-9
@@ -104,30 +103,12 @@ def circuit(told, title, supply, bank_steps, osc_steps, dac_code=NOMINAL_DAC):
 def small_signal_deck(told):
     """Each bank code's small-signal oscillation: Y of the tank with M1's gm taken out, and where det(Y) = 0."""
     lines = circuit(told, "small-signal frequency per bank code", [(0.0, told["vdd"])], None, [(0.0, 1)])
-    lines += [
-        "* test currents for the tank's two-port",
-        "itest_g 0 tank_g dc 0 ac 1",
-        "itest_d 0 tank_d dc 0 ac 0",
-        "",
-        ".control",
-    ]
+    lines += [two_port.TEST_CURRENTS, "", ".control"]
     for code in CODES:
         lines += [f"alter vbank{bit}_logic dc = {(code >> bit) & 1}" for bit in range(3)]
         lines += [
             "op",
-            "alter itest_g acmag = 1",
-            "alter itest_d acmag = 0",
-            f"ac lin {AC_POINTS} {AC_BAND[0]:g} {AC_BAND[1]:g}",
-            "set gate_plot = $curplot",
-            "alter itest_g acmag = 0",
-            "alter itest_d acmag = 1",
-            f"ac lin {AC_POINTS} {AC_BAND[0]:g} {AC_BAND[1]:g}",
-            "let z11 = {$gate_plot}.v(tank_g)",
-            "let z21 = {$gate_plot}.v(tank_d)",
-            "let zdet = z11 * v(tank_d) - v(tank_g) * z21",
-            "let y11 = v(tank_d) / zdet",
-            "let y12 = -v(tank_g) / zdet",
-            "let y22 = z11 / zdet",
+            two_port.admittance(),
             "let needed_im = imag((y11 * y22 - y12 * y12) / y12)",
             "meas ac f_small when needed_im=0 cross=1",
             f'echo "f_small_code{code} = $&f_small"',
