@@ -26,6 +26,16 @@ OUT = ROOT / "doc/plots"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 
+def finish(figure, axes, xlabel, ylabel, title, name, legend_size=8):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(OUT / name)
+
+
 def sweep(corner):
     values = spice_run.read_values((RUN / corner / "command.log").read_text())
     return [spice_run.need(values, f"f_small_code{code}_mhz", corner) for code in range(8)]
@@ -37,13 +47,7 @@ def bank_tuning():
     for corner in CORNERS:
         axes.plot(range(8), sweep(corner), marker="o", label=corner)
     axes.axhspan(2400 * 0.99, 2400 * 1.01, color="0.85", label="2.40 GHz, 1 %")
-    axes.set_xlabel("bank code")
-    axes.set_ylabel("small-signal f0 (MHz)")
-    axes.set_title("Bank tuning, osc small-signal pass (extracted)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "bank_tuning.png")
+    finish(figure, axes, "bank code", "small-signal f0 (MHz)", "Bank tuning, osc small-signal pass (extracted)", "bank_tuning.png")
 
 
 def start_up():
@@ -98,13 +102,8 @@ def amplitude_per_code():
     codes = sorted(transistors)
     axes.plot(codes, [transistors[code] for code in codes], marker="s", linestyle="none", label="transistors (transient)")
     axes.axhspan(100, 300, color="0.9", label="100 to 300 mV")
-    axes.set_xlabel("DAC code")
-    axes.set_ylabel("peak gate amplitude (mV)")
-    axes.set_title("Gate amplitude at tt, model bench (extracted)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(OUT / "amplitude_code.png")
+    finish(figure, axes, "DAC code", "peak gate amplitude (mV)", "Gate amplitude at tt, model bench (extracted)",
+           "amplitude_code.png")
 
 
 def phase_noise():
@@ -123,13 +122,9 @@ def phase_noise():
                                     need("gamma_eq"), kelvin) for offset in offsets]
         axes.semilogx(offsets, curve, label=f"{corner}, {need('pn_1mhz_dbc'):.1f} at 1 MHz")
     axes.plot([1e6], [-108], marker="x", color="k", linestyle="none", label="-108 dBc/Hz at 1 MHz")
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title("Phase noise, model (estimate from ngspice .noise)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(OUT / "phase_noise.png")
+    axes.grid(True, which="minor", alpha=0.15)
+    finish(figure, axes, "offset (Hz)", "phase noise (dBc/Hz)", "Phase noise, model (estimate from ngspice .noise)",
+           "phase_noise.png", legend_size=7)
 
 
 def layout():
