@@ -2,8 +2,9 @@ Datasheet
 =========
 
 pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
-IoT radio, with a 2.932 nH coil of Q = 10 off the chip. This file is written by ``scripts/datasheet.py`` from the
-figures of one ``signoff run signoff/pavpierce.toml``. Each row is marked by the kind of its figure: *model* figures
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip. This file is written by ``scripts/datasheet.py`` and its plots by
+``scripts/plots.py`` (``make datasheet``), from the figures of one ``signoff run signoff/pavpierce.toml`` and of
+``make amplitude-sweep``. Each row is marked by the kind of its figure: *model* figures
 come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
 the drawn layouts (osc_core with its wire resistance, the leaves with capacitance; lo_buffer stays a schematic),
 *schematic* figures from the xschem leaves with junction areas and estimated wire loads, *layout* figures from drawn
