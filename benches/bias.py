@@ -42,6 +42,7 @@ xcore tank_g tank_d 0 pierce_core
 * The powered-down operating point of the drawn DAC needs more iterations at ff_cold, where its floating nodes
 * defeat the default gmin and source stepping.
 .option gmin=1e-15 itl1=500 itl6=200
+.option klu
 
 .control
 * check the iref pin while powered down

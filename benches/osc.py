@@ -140,6 +140,9 @@ def transient(told, code, push, dac_code=NOMINAL_DAC):
     lines = circuit(told, "oscillator start-up and supply steps", supply, [(0.0, code)], [(0.0, 0), (ENABLE_AT, 1)],
                     dac_code)
     lines += [
+        "* KLU factors the extracted RC network several times faster than Sparse",
+        ".option klu",
+        "",
         ".control",
         "op",
         "let op_tank_d = v(tank_d)",

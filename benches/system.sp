@@ -42,6 +42,9 @@ xbuffer_bias bias_en bias_en_cell vdd 0 sg13g2_buf_1
 xbuffer_osc osc_en osc_en_cell vdd 0 sg13g2_buf_1
 cready ready 0 5f
 
+* KLU factors the extracted RC network several times faster than Sparse
+.option klu
+
 .control
 * loosen the step control for the oscillation
 * XSPICE cuts trtol to 1 whenever a code model is present, which doubles the oscillator's time points,
