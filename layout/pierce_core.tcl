@@ -85,9 +85,11 @@ foreach {side sign} [list $c1_side -1 $c2_side 1] {
     }
 }
 
-# M1: 16 fingers of 10 um, gate ring contacted at both ends of every finger, in a substrate-tie ring
+# M1: 20 fingers of 10 um, gate ring contacted at both ends of every finger, in a substrate-tie ring
 set finger_pitch 0.51
-set fingers 16
+set fingers 20
+set half [expr {$fingers * $finger_pitch / 2.0}]
+set odd [expr {$half - $finger_pitch}]
 place m1 sg13g2::sg13_lv_nmos 0 0 w 10 l 0.13 nf $fingers guard 1 gate_ring 1 conn_gates 1 \
     viasrc 100 viadrn 100 viagate 0 metal_spacing 0.24 set_x_to_guard 3.0 set_y_to_guard 4.0
 place c3 sg13g2::cap_cmim 0 17 w $c3_side l $c3_side
@@ -101,26 +103,28 @@ for {set k 0} {$k <= $fingers} {incr k} {
         rect m2 [expr {$x - 0.1}] -11.4 [expr {$x + 0.1}] -4.9
     }
 }
-rect m2 -4.18 10.2 4.18 11.4
-rect m2 -3.67 -11.4 3.67 -10.2
+rect m2 [expr {-$half - 0.1}] 10.2 [expr {$half + 0.1}] 11.4
+rect m2 [expr {-$odd - 0.1}] -11.4 [expr {$odd + 0.1}] -10.2
 
 # drain up to C3 and across to C2's bottom plates
-stack {via2 via3 via4} -4.0 10.3 4.0 11.3
-rect m5 -4.2 10.2 [expr {$inner - 0.5}] 12.2
+stack {via2 via3 via4} [expr {0.08 - $half}] 10.3 [expr {$half - 0.08}] 11.3
+rect m5 [expr {-$half - 0.12}] 10.2 [expr {$inner - 0.5}] 12.2
 
 # source to the tie ring
-rect m1 -3.67 -9.8 3.67 -9.0
-rect via1 -3.67 -9.8 3.67 -9.0
+rect m1 [expr {-$odd - 0.1}] -9.8 [expr {$odd + 0.1}] -9.0
+rect via1 [expr {-$odd - 0.1}] -9.8 [expr {$odd + 0.1}] -9.0
 
 # gate ring out at both sides, the two sides joined below the source, and across to C1's bottom plates
-rect m1 -6.6 -5.3 -4.5 5.3
-rect m1 4.5 -5.3 6.6 5.3
-stack {via1 via2 via3 via4} -6.5 -5.0 -4.9 5.0
-stack {via1 via2 via3 via4} 4.9 -5.0 6.5 5.0
-rect m5 -6.6 -14 -4.9 5.0
-rect m5 4.9 -14 6.6 5.0
-rect m5 -6.6 -14 6.6 -12.5
-rect m5 [expr {0.5 - $inner}] -14 -4.9 5.0
+set ring_in [expr {$half + 0.42}]
+set ring_out [expr {$half + 2.52}]
+rect m1 -$ring_out -5.3 -$ring_in 5.3
+rect m1 $ring_in -5.3 $ring_out 5.3
+stack {via1 via2 via3 via4} [expr {0.1 - $ring_out}] -5.0 [expr {-$ring_in - 0.4}] 5.0
+stack {via1 via2 via3 via4} [expr {$ring_in + 0.4}] -5.0 [expr {$ring_out - 0.1}] 5.0
+rect m5 -$ring_out -14 [expr {-$ring_in - 0.4}] 5.0
+rect m5 [expr {$ring_in + 0.4}] -14 $ring_out 5.0
+rect m5 -$ring_out -14 $ring_out -12.5
+rect m5 [expr {0.5 - $inner}] -14 [expr {-$ring_in - 0.4}] 5.0
 
 # C3's bottom plate on the drain, its top plate reached from a tongue of C1's bottom plate
 rect m5 [expr {0.5 - $inner}] 5.0 -7 22.5

@@ -8,7 +8,7 @@ T {Pierce core} -200 -330 0 0 0.5 0.5 {}
 C {iopin.sym} -180 -250 0 0 {name=p1 lab=tank_g}
 C {iopin.sym} -180 -220 0 0 {name=p2 lab=tank_d}
 C {iopin.sym} -180 -190 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_d}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_g}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
