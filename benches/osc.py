@@ -127,16 +127,13 @@ def small_signal(told):
     return {code: spice_run.need(values, f"f_small_code{code}", "small_signal") for code in CODES}
 
 
-def transient(told, code, push, dac_code=NOMINAL_DAC):
-    """Start from the settled bias at one code, then move the supply between its limits."""
+def transient_deck(told, code, push, dac_code=NOMINAL_DAC, table="transient.txt"):
+    """The transient deck: start from the settled bias at one code, then move the supply between its limits."""
     supply = [(0.0, told["vdd"])]
     stop = FINAL[1]
     if push:
         supply += [(LOW_RAMP[0], told["vdd"]), (LOW_RAMP[1], told["vdd_lo"]), (HIGH_RAMP[0], told["vdd_lo"]), (HIGH_RAMP[1], told["vdd_hi"])]
         stop = HIGH_MEASURE[1]
-    folder = Path(told["dir"])
-    table = folder / "transient.txt"
-    table.unlink(missing_ok=True)
     lines = circuit(told, "oscillator start-up and supply steps", supply, [(0.0, code)], [(0.0, 0), (ENABLE_AT, 1)],
                     dac_code)
     lines += [
@@ -153,13 +150,21 @@ def transient(told, code, push, dac_code=NOMINAL_DAC):
         f"tran {told['step']:g} {stop:g} 0 {told['step']:g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table.name} " + " ".join(PROBES),
+        f"wrdata {table} " + " ".join(PROBES),
         ".endc",
         ".end",
         "",
     ]
+    return "\n".join(lines)
+
+
+def transient(told, code, push, dac_code=NOMINAL_DAC):
+    """Run the transient deck and return the settled bias (drain voltage, supply current) and the waveforms."""
+    folder = Path(told["dir"])
+    table = folder / "transient.txt"
+    table.unlink(missing_ok=True)
     path = folder / "transient.sp"
-    path.write_text("\n".join(lines))
+    path.write_text(transient_deck(told, code, push, dac_code, table.name))
     print(f"osc: transient at bank code {code} at {told['corner']}", file=sys.stderr)
     values = spice_run.read_values(spice_run.run(path, folder / "transient.log"))
     bias = (spice_run.need(values, "op_tank_d", "transient"), spice_run.need(values, "op_idd", "transient"))

@@ -5,8 +5,8 @@ load pierce_core
 units microns
 
 # MIM sizes, trimmed on the extracted oscillator core
-set c1_side 17.35
-set c2_side 16.66
+set c1_side 16.97
+set c2_side 16.27
 set c3_side 9.0
 
 proc rect {layer x0 y0 x1 y1} {
