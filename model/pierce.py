@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import PchipInterpolator, RectBivariateSpline
 from scipy.optimize import brentq
 from scipy.special import i0e, i1e
 
@@ -133,7 +133,22 @@ def oscillation(passive, inductance, resistance, low, high, points=801):
     return frequency, gm
 
 
-# large-signal amplitude from a transfer curve
+def drain_ratio(passive, inductance, resistance, frequency):
+    """k = -Vd / Vg that the network holds at the frequency, complex in general. The gate's row of Y carries no
+    transistor current, so Y11 Vg + Y12 Vd = 0 fixes the ratio whatever the drain-side loss."""
+    y = np.asarray(passive(frequency), dtype=complex)
+    if y.shape != (2, 2) or not np.all(np.isfinite(y)):
+        raise ValueError(f"the passive two-port at {frequency:g} Hz is not a finite 2 x 2 matrix")
+    coil = coil_admittance(frequency, inductance, resistance)
+    return complex((y[0, 0] + coil) / (y[0, 1] - coil))
+
+
+# large-signal amplitude
+
+THETA = 2 * math.pi * (np.arange(512) + 0.5) / 512
+COSINE = np.cos(THETA)
+SINE = np.sin(THETA)
+
 
 def transfer_curve(voltage, current):
     """Monotone interpolant of a tabulated drain current against gate voltage, after checking the table."""
@@ -150,37 +165,52 @@ def transfer_curve(voltage, current):
     return PchipInterpolator(voltage, current, extrapolate=False)
 
 
-def harmonics(curve, centre, amplitude, points=512):
-    """(mean, fundamental) of the drain current for a gate voltage centre + amplitude cos(theta)."""
-    theta = 2 * math.pi * (np.arange(points) + 0.5) / points
-    current = curve(centre + amplitude * np.cos(theta))
-    if not np.all(np.isfinite(current)):
-        raise ValueError(f"the swing {centre:g} +- {amplitude:g} V leaves the transfer curve")
-    return float(current.mean()), float(2 * np.mean(current * np.cos(theta)))
+def current_surface(gate, drain, current):
+    """Bicubic interpolant of a drain current tabulated on a grid of gate rows by drain columns, after checking
+    the table."""
+    try:
+        gate = np.asarray(gate, dtype=float)
+        drain = np.asarray(drain, dtype=float)
+        current = np.asarray(current, dtype=float)
+    except ValueError:
+        raise ValueError("the surface is not a table of numbers with rows of equal length") from None
+    if gate.ndim != 1 or drain.ndim != 1 or current.shape != (len(gate), len(drain)):
+        raise ValueError("the surface needs one row per gate voltage and one column per drain voltage")
+    if len(gate) < 8 or len(drain) < 8:
+        raise ValueError("the surface needs at least 8 gate and 8 drain voltages")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(drain)) and np.all(np.isfinite(current))):
+        raise ValueError("the surface holds a value that is not finite")
+    if not (np.all(np.diff(gate) > 0) and np.all(np.diff(drain) > 0)):
+        raise ValueError("the gate or drain voltage of the surface does not rise from row to row")
+    return RectBivariateSpline(gate, drain, current, kx=3, ky=3, s=0)
 
 
-def large_signal(voltage, current, bias, gm_critical):
-    """(amplitude, centre): the peak gate amplitude and the mean gate voltage at which the drain current of the
-    tabulated transfer curve averages the bias current and its fundamental equals Gmcrit times the amplitude.
-    The amplitude is 0 where the curve's gm at the bias falls short of Gmcrit."""
-    curve = transfer_curve(voltage, current)
-    low, high = float(voltage[0]), float(voltage[-1])
-    if high - low < 4e-3:
-        raise ValueError("the transfer curve spans less than 4 mV of gate voltage")
-    if not current[0] < bias < current[-1]:
-        raise ValueError(f"the bias current {bias:g} A lies outside the transfer curve")
+def fourier(current):
+    """(mean, fundamental in phase with cos(theta)) of a current sampled at THETA."""
+    return float(current.mean()), float(2 * np.mean(current * COSINE))
 
+
+def balance_currents(swing, span, bias, gm_critical, gain):
+    """(amplitude, centre) at which the drain current of swing(centre, amplitude) averages the bias current and
+    its fundamental equals Gmcrit times the amplitude. span(amplitude) bounds the centre that the table holds, and
+    gain(centre) is the small-signal fundamental per volt. The amplitude is 0 where that gain at the bias falls
+    short of Gmcrit."""
     def centre(amplitude):
-        return brentq(lambda value: harmonics(curve, value, amplitude)[0] - bias,
-                      low + amplitude, high - amplitude, xtol=1e-12, rtol=1e-13)
+        low, high = span(amplitude)
+        if not low < high:
+            raise ValueError(f"a swing of {amplitude:g} V leaves the table")
+        return brentq(lambda value: fourier(swing(value, amplitude))[0] - bias, low, high, xtol=1e-12, rtol=1e-13)
 
-    # Take the small-signal gm at the bias point to see whether the circuit starts at all.
+    # Take the small-signal gain at the bias point to see whether the circuit starts at all.
+    low, high = span(0.0)
+    if not fourier(swing(low, 0.0))[0] < bias < fourier(swing(high, 0.0))[0]:
+        raise ValueError(f"the bias current {bias:g} A lies outside the table")
     rest = centre(0.0)
-    if curve.derivative()(rest) <= gm_critical:
+    if gain(rest) <= gm_critical:
         return 0.0, rest
 
     def balance(amplitude):
-        return harmonics(curve, centre(amplitude), amplitude)[1] - gm_critical * amplitude
+        return fourier(swing(centre(amplitude), amplitude))[1] - gm_critical * amplitude
 
     def feasible(amplitude):
         try:
@@ -189,7 +219,7 @@ def large_signal(voltage, current, bias, gm_critical):
             return False
         return True
 
-    # Widen the search until the fundamental falls short, and stop at the widest swing the curve holds.
+    # Widen the search until the fundamental falls short, and stop at the widest swing the table holds.
     top = 1e-3
     while balance(top) > 0:
         wider = 1.25 * top
@@ -199,8 +229,57 @@ def large_signal(voltage, current, bias, gm_critical):
                 middle = (inside + outside) / 2
                 inside, outside = (middle, outside) if feasible(middle) else (inside, middle)
             if balance(inside) > 0:
-                raise ValueError("the amplitude runs off the transfer curve; sweep the gate further")
+                raise ValueError("the amplitude runs off the table; sweep the gate and drain further")
             wider = inside
         top = wider
     amplitude = brentq(balance, 1e-9, top, xtol=1e-12, rtol=1e-12)
     return amplitude, centre(amplitude)
+
+
+def large_signal(voltage, current, bias, gm_critical):
+    """(amplitude, centre) on a transfer curve taken with the drain held still: the peak gate amplitude and the
+    mean gate voltage for a gate voltage centre + amplitude cos(theta)."""
+    curve = transfer_curve(voltage, current)
+    low, high = float(voltage[0]), float(voltage[-1])
+    if high - low < 4e-3:
+        raise ValueError("the transfer curve spans less than 4 mV of gate voltage")
+
+    def swing(centre, amplitude):
+        found = curve(centre + amplitude * COSINE)
+        if not np.all(np.isfinite(found)):
+            raise ValueError(f"the swing {centre:g} +- {amplitude:g} V leaves the transfer curve")
+        return found
+
+    return balance_currents(swing, lambda amplitude: (low + amplitude, high - amplitude), bias, gm_critical,
+                            curve.derivative())
+
+
+def large_signal_surface(gate, drain, current, bias, gm_critical, ratio):
+    """(amplitude, centre) on a surface Id(Vg, Vd): the gate swings as centre + amplitude cos(theta) and the drain
+    as the real part of centre - ratio amplitude exp(j theta), so a complex ratio k = -Vd / Vg lets the drain lag
+    or lead. The coil ties the mean drain voltage to the mean gate voltage. gm_critical is the network's Gmcrit
+    with M1's output conductance taken out, since the surface holds it."""
+    surface = current_surface(gate, drain, current)
+    ratio = complex(ratio)
+    reach = abs(ratio)
+    gate_low, gate_high = float(gate[0]), float(gate[-1])
+    drain_low, drain_high = float(drain[0]), float(drain[-1])
+    if min(gate_high, drain_high) - max(gate_low, drain_low) < 4e-3:
+        raise ValueError("the surface holds less than 4 mV of common gate and drain voltage")
+
+    def swing(centre, amplitude):
+        gate_volts = centre + amplitude * COSINE
+        drain_volts = centre - amplitude * (ratio.real * COSINE - ratio.imag * SINE)
+        if (gate_volts.min() < gate_low or gate_volts.max() > gate_high or drain_volts.min() < drain_low
+                or drain_volts.max() > drain_high):
+            raise ValueError(f"the swing {centre:g} +- {amplitude:g} V leaves the surface")
+        return surface.ev(gate_volts, drain_volts)
+
+    def span(amplitude):
+        return (max(gate_low + amplitude, drain_low + reach * amplitude),
+                min(gate_high - amplitude, drain_high - reach * amplitude))
+
+    def gain(centre):
+        return float(surface.ev(centre, centre, dx=1) - ratio.real * surface.ev(centre, centre, dy=1))
+
+    return balance_currents(swing, span, bias, gm_critical, gain)

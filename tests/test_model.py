@@ -116,6 +116,22 @@ def test_network_without_oscillation_fails():
         pierce.oscillation(lambda frequency: np.full((2, 2), np.nan), COIL_H, COIL_OHMS, 2.0e9, 3.0e9)
 
 
+def test_drain_ratio_of_a_lossless_network():
+    print("model: k = C1 / C2 at resonance, for C1 = 2 pF, C2 = 1 pF and the two swapped, then a gate loss")
+    # At resonance the coil and C3 leave j omega C1 C2 / (C1 + C2) across, so k = (G1 + j omega C1) / that - 1.
+    ohms = 2 * math.pi * F0 * COIL_H / 1e6
+    for c1, c2 in ((2 * C, C), (C, 2 * C)):
+        series = c1 * c2 / (c1 + c2)
+        frequency = 1 / (2 * math.pi * math.sqrt(COIL_H * (C + series)))
+        ratio = pierce.drain_ratio(pierce.tank(c1, 0, c2, 0, C, 0), COIL_H, ohms, frequency)
+        assert ratio.real == pytest.approx(c1 / c2, rel=1e-5)
+        assert abs(ratio.imag) < 1e-5
+        ratio = pierce.drain_ratio(pierce.tank(c1, 1e-3, c2, 0, C, 0), COIL_H, ohms, frequency)
+        assert ratio.imag == pytest.approx(-1e-3 / (2 * math.pi * frequency * series), rel=1e-4)
+    with pytest.raises(ValueError):
+        pierce.drain_ratio(lambda frequency: np.full((2, 2), np.inf), COIL_H, COIL_OHMS, F0)
+
+
 def test_phase_noise_inverts_amplitude():
     print("model: -112.37 dBc/Hz back from the example's 100.058 mV")
     assert pierce.phase_noise(100.058e-3, 1e6, F0, Q, C, C, C, 1.2, 300) == pytest.approx(-112.37, abs=0.01)
@@ -220,3 +236,125 @@ def test_ekv_device_follows_effective_slope(inversion):
     assert effective > EKV_SLOPE
     assert with_effective == pytest.approx(amplitude, rel=0.03)
     assert with_slope > 1.08 * amplitude
+
+
+# Square-law device with channel-length modulation, Id = K (Vg - VT)^2 (1 + lambda Vd) above VT
+SQUARE_GAIN = 0.05
+SQUARE_THRESHOLD = 0.3
+SQUARE_BIAS = 0.6e-3
+SQUARE_GMCRIT = 10e-3
+SQUARE_GATE = np.linspace(0, 1, 1001)
+SQUARE_DRAIN = np.linspace(-0.2, 1.2, 141)
+
+
+def square_surface(modulation, gate=SQUARE_GATE, drain=SQUARE_DRAIN):
+    overdrive = np.clip(gate[:, None] - SQUARE_THRESHOLD, 0, None)
+    return SQUARE_GAIN * overdrive ** 2 * (1 + modulation * drain[None, :])
+
+
+def square_by_hand(modulation, ratio):
+    """(amplitude, overdrive) of the square-law device with its drain in antiphase, from the closed form."""
+    # With c = cos(theta), Vg = VT + Vov + V c and Vd = VT + Vov - k V c, since the coil holds the two means
+    # together. With A = 1 + lambda (VT + Vov):
+    #   Id = K (Vov + V c)^2 (A - lambda k V c)
+    #   mean         K (A (Vov^2 + V^2 / 2) - lambda k V^2 Vov)       = Ib
+    #   fundamental  K V (2 A Vov - lambda k (Vov^2 + 3 V^2 / 4))     = Gmcrit V
+    # The fundamental gives V^2 = 4/3 ((2 A Vov - Gmcrit / K) / (lambda k) - Vov^2), which turns the mean into
+    # a cubic in Vov, solved here by bisection. With lambda k = 0 it falls back to Vov = Gmcrit / (2 K A).
+    product = modulation * ratio
+
+    def square_amplitude(overdrive):
+        scale = 1 + modulation * (SQUARE_THRESHOLD + overdrive)
+        return 4 / 3 * ((2 * scale * overdrive - SQUARE_GMCRIT / SQUARE_GAIN) / product - overdrive ** 2)
+
+    def mean_error(overdrive):
+        scale = 1 + modulation * (SQUARE_THRESHOLD + overdrive)
+        square = square_amplitude(overdrive)
+        return scale * (overdrive ** 2 + square / 2) - product * square * overdrive - SQUARE_BIAS / SQUARE_GAIN
+
+    overdrive = brentq(mean_error, 0.05, 0.2, xtol=1e-15)
+    return math.sqrt(square_amplitude(overdrive)), overdrive
+
+
+@pytest.mark.parametrize("modulation, ratio", [(0.5, 1.0), (0.5, 1.6), (-0.5, 1.0), (0.5, -1.0)])
+def test_surface_of_square_law_device(modulation, ratio):
+    print(f"model: square law with lambda = {modulation} /V and the drain at -{ratio} times the gate")
+    amplitude, overdrive = square_by_hand(modulation, ratio)
+    found, centre = pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, square_surface(modulation), SQUARE_BIAS,
+                                                SQUARE_GMCRIT, ratio)
+    print(f"  by hand {amplitude * 1e3:.4f} mV, surface {found * 1e3:.4f} mV")
+    assert found == pytest.approx(amplitude, rel=1e-6)
+    assert centre - SQUARE_THRESHOLD == pytest.approx(overdrive, rel=1e-6)
+
+
+def test_square_law_answers_differ():
+    print("model: the hand answers move by more than 5 % with a swapped sign of k or lambda, or twice lambda")
+    amplitude = square_by_hand(0.5, 1.0)[0]
+    for other in (square_by_hand(0.5, -1.0)[0], square_by_hand(-0.5, 1.0)[0], square_by_hand(1.0, 1.0)[0]):
+        assert abs(other / amplitude - 1) > 0.05
+
+
+def test_quadrature_drain_leaves_a_linear_surface_alone():
+    print("model: a drain 17 deg out of antiphase on a surface linear in the drain voltage")
+    # Every term of sin(theta) times a power of cos(theta) averages to 0, so only Re(k) counts here.
+    current = square_surface(0.5)
+    for ratio in (1.0 - 0.3j, 1.0 + 0.3j):
+        found, _ = pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, current, SQUARE_BIAS, SQUARE_GMCRIT, ratio)
+        assert found == pytest.approx(square_by_hand(0.5, 1.0)[0], rel=1e-6)
+
+
+def test_still_drain_matches_the_transfer_curve():
+    print("model: lambda = 0 and k = 0 on the surface against the transfer-curve solution")
+    drain = np.linspace(0, 1, 11)
+    voltage = np.linspace(-0.2, 0.6, 1601)
+    exponential = 1e-9 * np.exp(voltage / (N * UT_EXAMPLE))
+    for bias in (360e-6, 559.995e-6, 1e-3):
+        held = pierce.large_signal(voltage, exponential, bias, 9.048e-3)
+        found = pierce.large_signal_surface(voltage, drain, np.tile(exponential[:, None], (1, len(drain))), bias,
+                                            9.048e-3, 0.0)
+        assert found == pytest.approx(held, rel=1e-4)
+    held = pierce.large_signal(SQUARE_GATE, square_surface(0)[:, 0], SQUARE_BIAS, SQUARE_GMCRIT)
+    found = pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, square_surface(0), SQUARE_BIAS, SQUARE_GMCRIT, 0.0)
+    assert found == pytest.approx(held, rel=1e-6)
+
+
+def test_surface_below_gmcrit_does_not_start():
+    print("model: no amplitude where gm - k gds at the bias falls short of Gmcrit")
+    # Vov = 0.1 V holds the bias, since 0.1^2 (1 + 0.5 x 0.4) = Ib / K. There gm = 2 K Vov (1 + lambda Vg) is 12 mS
+    # and gds = lambda K Vov^2 is 0.25 mS, so a drain at k = 2 leaves 11.5 mS against Gmcrit = 11.8 mS.
+    current = square_surface(0.5)
+    amplitude, _ = pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, current, SQUARE_BIAS, 11.8e-3, 0.0)
+    assert amplitude > 0
+    amplitude, centre = pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, current, SQUARE_BIAS, 11.8e-3, 2.0)
+    assert amplitude == 0.0
+    assert centre == pytest.approx(SQUARE_THRESHOLD + 0.1, rel=1e-6)
+
+
+def test_surface_garbled_fails():
+    print("model: a short, ragged, unsorted or broken surface")
+    current = square_surface(0.5)
+    broken = current.copy()
+    broken[500, 70] = np.nan
+    ragged = [list(row) for row in current]
+    ragged[3] = ragged[3][:-1]
+    cases = [(SQUARE_GATE[:5], SQUARE_DRAIN, current[:5]), (SQUARE_GATE, SQUARE_DRAIN[:5], current[:, :5]),
+             (SQUARE_GATE[::-1], SQUARE_DRAIN, current), (SQUARE_GATE, SQUARE_DRAIN[::-1], current),
+             (SQUARE_GATE, SQUARE_DRAIN, broken), (SQUARE_GATE, SQUARE_DRAIN, ragged),
+             (SQUARE_GATE, SQUARE_DRAIN, current.T), (SQUARE_GATE, SQUARE_DRAIN, current[:, :-1])]
+    for gate, drain, table in cases:
+        with pytest.raises(ValueError):
+            pierce.large_signal_surface(gate, drain, table, SQUARE_BIAS, SQUARE_GMCRIT, 1.0)
+    with pytest.raises(ValueError):
+        pierce.large_signal_surface(SQUARE_GATE, SQUARE_DRAIN, current, 0.1, SQUARE_GMCRIT, 1.0)
+
+
+def test_surface_running_off_the_table_fails():
+    print("model: an amplitude beyond the swept drain voltage, then beyond the swept gate voltage")
+    drain = np.linspace(0.35, 0.45, 11)
+    with pytest.raises(ValueError):
+        pierce.large_signal_surface(SQUARE_GATE, drain, square_surface(0.5, drain=drain), SQUARE_BIAS,
+                                    SQUARE_GMCRIT, 1.0)
+    gate = np.linspace(0.35, 0.45, 101)
+    with pytest.raises(ValueError):
+        pierce.large_signal_surface(gate, SQUARE_DRAIN, square_surface(0.5, gate=gate), SQUARE_BIAS,
+                                    SQUARE_GMCRIT, 1.0)
