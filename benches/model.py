@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Pierce model bench
 
+import cmath
 import math
 import os
 import sys
@@ -31,10 +32,12 @@ AC_POINTS = two_port.AC_POINTS
 AC_BAND = two_port.AC_BAND
 TANK_NAMES = ["tank_c1", "tank_c2", "tank_c3", "tank_g1", "tank_g2", "tank_g3", "tank_gm"]
 
-# M1's transfer curve: the drawn leaf's gate swept about its operating point. The drain is held there, because
-# M1's output conductance already sits in the network's G2 and must not be counted again in the trajectory.
+# M1's surface Id(Vg, Vd): the drawn leaf's gate and drain swept about the operating point. The drain spans at
+# least the gate's range times |k|, since it swings in antiphase by that ratio.
 SWEEP_VOLTS = 0.6
-SWEEP_STEP = 0.005
+GATE_STEP = 0.005
+DRAIN_STEP = 0.01
+SURFACE_NAMES = ["gate_volts", "drain_volts", "drain_current"]
 
 # The slope factor in weak inversion is read where the curve lies between these shares of the bias current,
 # below the onset of moderate inversion and above the junction leakage at the drain.
@@ -76,13 +79,11 @@ foreach code {bank_codes}
   let op_gds = {gds}
   let op_gate = v(tank_g)
   let op_drain = v(tank_d)
-  let op_idd = -i(vsupply)
   let op_celsius = v(temp_c)
   echo "op_id_bank$code = $&op_id"
   echo "op_gds_bank$code = $&op_gds"
   echo "op_gate_bank$code = $&op_gate"
   echo "op_drain_bank$code = $&op_drain"
-  echo "op_idd_bank$code = $&op_idd"
   echo "op_celsius_bank$code = $&op_celsius"
 
 {admittance}
@@ -124,7 +125,7 @@ end
 .end
 """
 
-CURVE_DECK = """* transfer curve of M1 in the drawn pierce_core at {corner}
+SURFACE_DECK = """* drain current of M1 in the drawn pierce_core over gate and drain at {corner}
 .include {header}
 .include {netlist}
 
@@ -135,9 +136,11 @@ vdrain drain 0 dc {drain}
 .control
 set wr_singlescale
 set wr_vecnames
-dc vgate {low} {high} {step}
+dc vgate {gate_low} {gate_high} {gate_step} vdrain {drain_low} {drain_high} {drain_step}
+let gate_volts = v(gate)
+let drain_volts = v(drain)
 let drain_current = -i(vdrain)
-wrdata curve.txt drain_current
+wrdata surface.txt {names}
 .endc
 .end
 """
@@ -164,15 +167,15 @@ def tank_deck(told, fingers, top_files):
         coil_h=COIL_H, tank_names=" ".join(TANK_NAMES))
 
 
-def passive(table):
-    """The tank's two-port as Y(frequency), interpolated from one bank code's table."""
+def passive(table, gds=0.0):
+    """The tank's two-port as Y(frequency), interpolated from one bank code's table, with gds taken out of G2."""
     frequency = table["frequency"]
 
     def admittance(point):
         if not frequency[0] <= point <= frequency[-1]:
             raise ValueError(f"{point:g} Hz lies outside the tank's table")
         values = {name: float(np.interp(point, frequency, table[name])) for name in TANK_NAMES}
-        return pierce.tank(values["tank_c1"], values["tank_g1"], values["tank_c2"], values["tank_g2"],
+        return pierce.tank(values["tank_c1"], values["tank_g1"], values["tank_c2"], values["tank_g2"] - gds,
                            values["tank_c3"], values["tank_g3"])(point)
     return admittance
 
@@ -198,6 +201,40 @@ def slope_floor(voltage, current, thermal, bias):
     if not np.all(found > 0):
         raise ValueError("the transfer curve falls in weak inversion")
     return float(found.min())
+
+
+def surface_grid(data):
+    """(gate, drain, current) of a nested sweep, the gate inner: the two axes and the current as gate rows by drain
+    columns."""
+    gate, drain, current = (np.asarray(data[name], float) for name in SURFACE_NAMES)
+    changes = np.flatnonzero(np.diff(drain) != 0)
+    if len(changes) == 0:
+        raise ValueError("the surface holds one drain voltage")
+    count = int(changes[0]) + 1
+    if len(gate) % count or len(gate) // count < 2:
+        raise ValueError(f"the surface's {len(gate)} rows do not make whole sweeps of {count} gate voltages")
+    shape = (len(gate) // count, count)
+    gate, drain, current = gate.reshape(shape), drain.reshape(shape), current.reshape(shape)
+    if not (np.allclose(gate, gate[0], rtol=0, atol=1e-9) and np.allclose(drain, drain[:, :1], rtol=0, atol=1e-9)):
+        raise ValueError("the surface is not a regular grid of gate and drain voltages")
+    return gate[0], drain[:, 0], current.T
+
+
+def column(drain, volts):
+    """Index of the swept drain voltage at volts, which the sweep must hold."""
+    index = int(np.argmin(np.abs(drain - volts)))
+    if abs(drain[index] - volts) > 1e-6:
+        raise ValueError(f"the surface holds no drain voltage at {volts:g} V")
+    return index
+
+
+def phasor(time, value, start, stop, frequency):
+    """(mean, complex fundamental) of value over the whole periods from start, within stop."""
+    end = min(stop, start + int((stop - start) * frequency) / frequency)
+    time, value = waveform.window(time, value, start, end)
+    spread = time[-1] - time[0]
+    rotation = np.exp(-2j * np.pi * frequency * time)
+    return float(np.trapezoid(value, time) / spread), complex(2 * np.trapezoid(value * rotation, time) / spread)
 
 
 def agreement(model, transistors):
@@ -254,18 +291,23 @@ def run_tank(told, top_files):
     return values, tables
 
 
-def run_curve(told, gate, drain):
+def run_surface(told, gate, drain, reach):
+    """(gate, drain, current) of M1's surface about the operating point, the drain spanning reach times the gate."""
     folder = Path(told["dir"])
-    path = folder / "model_curve.sp"
-    table = folder / "curve.txt"
+    path = folder / "model_surface.sp"
+    table = folder / "surface.txt"
     table.unlink(missing_ok=True)
-    path.write_text(CURVE_DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"],
-                                      gate=f"{gate:.6g}", drain=f"{drain:.6g}", low=f"{gate - SWEEP_VOLTS:.6g}",
-                                      high=f"{gate + SWEEP_VOLTS:.6g}", step=f"{SWEEP_STEP:g}"))
-    print(f"model: transfer curve of M1 about {gate * 1e3:.1f} mV at {told['corner']}", file=sys.stderr)
-    spice_run.run(path, folder / "model_curve.log")
-    data = spice_run.read_table(table, ["drain_current"], "v-sweep")
-    return data["v-sweep"], data["drain_current"]
+    gate_steps = round(SWEEP_VOLTS / GATE_STEP)
+    drain_steps = math.ceil(SWEEP_VOLTS * max(1.0, reach) / DRAIN_STEP)
+    path.write_text(SURFACE_DECK.format(
+        corner=told["corner"], header=told["header"], netlist=told["netlist"], gate=f"{gate:.9g}", drain=f"{drain:.9g}",
+        gate_low=f"{gate - gate_steps * GATE_STEP:.9g}", gate_high=f"{gate + gate_steps * GATE_STEP:.9g}",
+        gate_step=f"{GATE_STEP:g}", drain_low=f"{drain - drain_steps * DRAIN_STEP:.9g}",
+        drain_high=f"{drain + drain_steps * DRAIN_STEP:.9g}", drain_step=f"{DRAIN_STEP:g}",
+        names=" ".join(SURFACE_NAMES)))
+    print(f"model: surface of M1 about {gate * 1e3:.1f} mV, {drain * 1e3:.1f} mV at {told['corner']}", file=sys.stderr)
+    spice_run.run(path, folder / "model_surface.log")
+    return surface_grid(spice_run.read_table(table, SURFACE_NAMES, "v-sweep", rising=False))
 
 
 def main():
@@ -293,11 +335,27 @@ def main():
     effective = current / (gm * thermal)
     c1, c2, c3 = (at(table, name, frequency) for name in ("tank_c1", "tank_c2", "tank_c3"))
 
-    # Balance the currents on M1's own transfer curve
-    voltage, drain_current = run_curve(told, op("gate"), op("drain"))
-    amplitude, centre = pierce.large_signal(voltage, drain_current, current, gm_critical)
+    # Take M1's output conductance out of the drain-side loss, since the surface holds it
+    gds = op("gds")
+    bare = passive(table, gds)
+    bare_frequency, bare_gmcrit = pierce.oscillation(bare, COIL_H, COIL_OHMS, table["frequency"][0],
+                                                     table["frequency"][-1])
+    ratio = pierce.drain_ratio(bare, COIL_H, COIL_OHMS, bare_frequency)
+
+    # Balance the currents on M1's own surface. The coil carries no DC current, so the gate and drain share one
+    # mean voltage, and the solution moves both.
+    if abs(op("drain") - op("gate")) > 1e-3:
+        raise ValueError(f"the drain sits {(op('drain') - op('gate')) * 1e3:.2f} mV from the gate at DC")
+    gate_axis, drain_axis, surface = run_surface(told, op("gate"), op("drain"), abs(ratio))
+    amplitude, centre = pierce.large_signal_surface(gate_axis, drain_axis, surface, current, bare_gmcrit, ratio)
     if amplitude <= 0:
-        raise ValueError(f"the model finds no oscillation at bank code {code}: gm of the curve below Gmcrit")
+        raise ValueError(f"the model finds no oscillation at bank code {code}: gm - k gds below Gmcrit")
+
+    # Solve with the drain held and gds in Gmcrit, for comparison
+    held = surface[:, column(drain_axis, op("drain"))]
+    held_amplitude = pierce.large_signal(gate_axis, held, current, gm_critical)[0]
+
+    # Apply the Bessel ratio with n_eff
     bessel = pierce.amplitude_for_bias(current, gm_critical, effective, thermal)
     critical = pierce.icrit(gm_critical, effective, thermal)
 
@@ -306,7 +364,6 @@ def main():
     noise = core_noise.measure(told, code)
     quality = pierce.effective_quality(frequency, gm_critical, c1, c2, c3)
     phase_noise = pierce.phase_noise(amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3, noise["gamma_eq"], kelvin)
-    power = told["vdd"] * op("idd")
 
     # Run the transistors at the chosen code
     _, data = osc.transient(told, code, push=False)
@@ -317,23 +374,40 @@ def main():
     tran_frequency = waveform.frequency(data["time"], data["v(tank_g)"], *osc.FINAL)
     tran_amplitude, drift = settled_amplitude(data, *osc.FINAL, 1 / tran_frequency)
 
+    # Read the transistors' drain ratio and mean gate voltage
+    gate_mean, gate_phasor = phasor(data["time"], data["v(tank_g)"], *osc.FINAL, tran_frequency)
+    drain_phasor = phasor(data["time"], data["v(tank_d)"], *osc.FINAL, tran_frequency)[1]
+    tran_ratio = -drain_phasor / gate_phasor
+
+    # Take the core's power from the DAC current into M1 at the operating point, and the running power from the
+    # transient's mean supply current over the settled window, buffer included
+    core_power = told["vdd"] * current
+    total_power = -told["vdd"] * waveform.mean(data["time"], data["i(vsupply)"], *osc.FINAL)
+
     found["bank_code"] = code
     found["f0_model_mhz"] = frequency / 1e6
     found["f0_tran_mhz"] = tran_frequency / 1e6
     found["gmcrit_ms"] = gm_critical * 1e3
     found["gm_ms"] = gm * 1e3
     found["gm_over_gmcrit"] = gm / gm_critical
-    found["gm_curve_ms"] = float(pierce.transfer_curve(voltage, drain_current).derivative()(op("gate"))) * 1e3
+    found["gmcrit_wo_gds_ms"] = bare_gmcrit * 1e3
+    found["f0_wo_gds_mhz"] = bare_frequency / 1e6
+    found["drain_ratio"] = abs(ratio)
+    found["drain_phase_deg"] = math.degrees(cmath.phase(ratio))
+    found["drain_ratio_tran"] = abs(tran_ratio)
+    found["drain_phase_tran_deg"] = math.degrees(cmath.phase(tran_ratio))
+    found["gm_curve_ms"] = float(pierce.transfer_curve(gate_axis, held).derivative()(op("gate"))) * 1e3
     found["id_ua"] = current * 1e6
     found["icrit_ua"] = critical * 1e6
     found["ib_over_icrit"] = current / critical
     found["chi"] = pierce.chi(amplitude / (effective * thermal))
     found["n_eff"] = effective
-    found["n0"] = slope_floor(voltage, drain_current, thermal, current)
+    found["n0"] = slope_floor(gate_axis, held, thermal, current)
     found["ut_mv"] = thermal * 1e3
-    found["gds_us"] = op("gds") * 1e6
+    found["gds_us"] = gds * 1e6
     found["vgs_mv"] = op("gate") * 1e3
     found["gate_centre_shift_mv"] = (centre - op("gate")) * 1e3
+    found["gate_centre_shift_tran_mv"] = (gate_mean - op("gate")) * 1e3
     found["c1_ff"], found["c2_ff"], found["c3_ff"] = c1 * 1e15, c2 * 1e15, c3 * 1e15
     found["g1_us"], found["g2_us"], found["g3_us"] = (at(table, name, frequency) * 1e6 for name in ("tank_g1", "tank_g2", "tank_g3"))
     found["q_eff"] = quality
@@ -342,14 +416,18 @@ def main():
     found["amp_model_mv"] = amplitude * 1e3
     found["amp_bessel_mv"] = bessel * 1e3
     found["amp_bessel_n0_mv"] = pierce.amplitude_for_bias(current, gm_critical, found["n0"], thermal) * 1e3
+    found["amp_held_drain_mv"] = held_amplitude * 1e3
     found["amp_tran_mv"] = tran_amplitude * 1e3
     found["amp_tran_drift_pct"] = drift
     found["amp_error_pct"], found["amp_error_signed_pct"] = agreement(amplitude, tran_amplitude)
     found["amp_bessel_error_signed_pct"] = agreement(bessel, tran_amplitude)[1]
+    found["amp_held_drain_error_signed_pct"] = agreement(held_amplitude, tran_amplitude)[1]
     found["dac_noise_db"] = noise["dac_share_db"]
     found["pn_1mhz_dbc"] = phase_noise
-    found["power_mw"] = power * 1e3
-    found["fom_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, power)
+    found["power_core_mw"] = core_power * 1e3
+    found["power_total_mw"] = total_power * 1e3
+    found["fom_core_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, core_power)
+    found["fom_total_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, total_power)
     for number, (other_frequency, other_gm) in solved.items():
         found[f"f_model_code{number}_mhz"] = other_frequency / 1e6
         found[f"gmcrit_code{number}_ms"] = other_gm * 1e3
@@ -357,7 +435,8 @@ def main():
     # Model the amplitude per DAC code, each at its own operating point at bank code 3
     for dac in PLOT_CODES:
         bias = spice_run.need(values, f"op_id_dac{dac}", "model_tank")
-        found[f"amp_model_code{dac}_mv"] = pierce.large_signal(voltage, drain_current, bias, gm_critical)[0] * 1e3
+        found[f"amp_model_code{dac}_mv"] = pierce.large_signal_surface(gate_axis, drain_axis, surface, bias,
+                                                                       bare_gmcrit, ratio)[0] * 1e3
 
     # Run the transistors at further DAC codes for the datasheet's plot, when asked
     for dac in sweep_codes():

@@ -62,9 +62,9 @@ def read_values(text):
     return found
 
 
-def read_table(path, names, scale="time"):
+def read_table(path, names, scale="time", rising=True):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name, after the scale
-    (time, frequency or v-sweep), which must rise from row to row."""
+    (time, frequency or v-sweep), which must rise from row to row unless rising is False (a nested sweep)."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
@@ -83,7 +83,7 @@ def read_table(path, names, scale="time"):
         raise SimulationError(f"{path} has rows of unequal length")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds a value that is not finite")
-    if not np.all(np.diff(data[:, 0]) > 0):
+    if rising and not np.all(np.diff(data[:, 0]) > 0):
         raise SimulationError(f"{path}: {scale} does not rise from row to row")
     return {name: data[:, column] for column, name in enumerate(wanted)}
 

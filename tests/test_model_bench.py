@@ -10,9 +10,11 @@ import numpy as np
 import pytest
 
 import model
+import spice_run
 import waveform
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
 PICO = 1e-12
 
 
@@ -43,6 +45,69 @@ def test_table_outside_its_band_fails():
     print("model bench: a frequency beyond the tank's table")
     with pytest.raises(ValueError):
         model.passive(flat_table(PICO, PICO, PICO))(3.0e9)
+
+
+def test_gds_comes_out_of_the_drain_side():
+    print("model bench: 1 mS of gds taken out of G2 = 3 mS, and G1 left alone")
+    table = flat_table(PICO, PICO, PICO, g1=2e-3, g2=3e-3)
+    full, bare = model.passive(table)(2.4e9), model.passive(table, 1e-3)(2.4e9)
+    assert (full - bare).real == pytest.approx(np.array([[0, 0], [0, 1e-3]]), abs=1e-12)
+    assert (full - bare).imag == pytest.approx(np.zeros((2, 2)), abs=1e-12)
+
+
+def surface_case(name):
+    return spice_run.read_table(CASES / name, model.SURFACE_NAMES, "v-sweep", rising=False)
+
+
+def test_surface_of_a_nested_sweep():
+    print("model bench: 4 gate by 3 drain voltages, the gate inner")
+    gate, drain, current = model.surface_grid(surface_case("surface_good.txt"))
+    assert gate == pytest.approx([0.3, 0.35, 0.4, 0.45])
+    assert drain == pytest.approx([0.2, 0.3, 0.4])
+    assert current.shape == (4, 3)
+    assert current[1, 2] == pytest.approx(1e-3 * 0.35 + 1e-4 * 0.4)
+    assert current[3, 0] == pytest.approx(1e-3 * 0.45 + 1e-4 * 0.2)
+    assert model.column(drain, 0.3) == 1
+    with pytest.raises(ValueError):
+        model.column(drain, 0.35)
+
+
+@pytest.mark.parametrize("name", ["surface_cut_short.txt", "surface_bent.txt"])
+def test_garbled_surface_fails(name):
+    print(f"model bench: {name}")
+    with pytest.raises(ValueError):
+        model.surface_grid(surface_case(name))
+
+
+def test_one_drain_voltage_is_no_surface():
+    print("model bench: a sweep of the gate alone")
+    gate = np.linspace(0.3, 0.6, 7)
+    data = {"gate_volts": gate, "drain_volts": np.full_like(gate, 0.5), "drain_current": 1e-3 * gate}
+    with pytest.raises(ValueError):
+        model.surface_grid(data)
+
+
+def test_nested_table_needs_its_flag():
+    print("model bench: a repeating sweep scale read as a rising one")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.read_table(CASES / "surface_good.txt", model.SURFACE_NAMES, "v-sweep")
+
+
+def test_phasor_of_a_known_pair():
+    print("model bench: a drain 1.04 times the gate and 15 deg short of antiphase, mean 0.42 V")
+    frequency = 2.4e9
+    time = np.arange(0, 40.5e-9, 1e-12)
+    angle = 2 * math.pi * frequency * time
+    gate = 0.42 + 0.18 * np.cos(angle + 0.3)
+    drain = 0.42 - 1.04 * 0.18 * np.cos(angle + 0.3 - math.radians(15))
+    gate_mean, gate_phasor = model.phasor(time, gate, 30e-9, 40e-9, frequency)
+    ratio = -model.phasor(time, drain, 30e-9, 40e-9, frequency)[1] / gate_phasor
+    assert gate_mean == pytest.approx(0.42, rel=1e-4)
+    assert abs(gate_phasor) == pytest.approx(0.18, rel=1e-4)
+    assert abs(ratio) == pytest.approx(1.04, rel=1e-4)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-15, abs=0.01)
+    with pytest.raises(waveform.MeasureError):
+        model.phasor(time, gate, 30e-9, 50e-9, frequency)
 
 
 def test_agreement_is_a_magnitude():
