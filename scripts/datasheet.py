@@ -22,6 +22,8 @@ MODEL_FIGURES = [
     ("bank_code", "bank code nearest 2.40 GHz in the model's network", "{:.0f}"),
     ("f0_model_mhz", "f0 of the network at that code (MHz)", "{:.1f}"),
     ("gmcrit_ms", "Gmcrit of the network (mS)", "{:.3f}"),
+    ("gmcrit_wo_gds_ms", "Gmcrit with M1's gds taken out of G2 (mS)", "{:.3f}"),
+    ("drain_ratio", "drain to gate amplitude ratio k of the network", "{:.3f}"),
     ("n0", "weak-inversion slope factor n0", "{:.3f}"),
     ("n_eff", "n_eff = Ib / (gm UT)", "{:.3f}"),
     ("ut_mv", "UT (mV)", "{:.2f}"),
@@ -30,12 +32,13 @@ MODEL_FIGURES = [
     ("q_eff", "effective tank Q", "{:.2f}"),
     ("gamma_eq", "gamma_eq with the DAC and buffer attached", "{:.3f}"),
     ("dac_noise_db", "DAC's share of the drain noise (dB)", "{:.2f}"),
-    ("amp_model_mv", "gate amplitude, model on M1's transfer curve (mV)", "{:.1f}"),
+    ("amp_model_mv", "gate amplitude, model on M1's Id(Vg, Vd) surface (mV)", "{:.1f}"),
     ("amp_bessel_mv", "gate amplitude, Bessel ratio with n_eff (mV)", "{:.1f}"),
     ("amp_tran_mv", "gate amplitude, transistors (mV)", "{:.1f}"),
     ("amp_error_signed_pct", "model against transistors (%)", "{:+.2f}"),
     ("pn_1mhz_dbc", "phase noise at 1 MHz (dBc/Hz)", "{:.1f}"),
-    ("fom_dbc", "FoM (dBc/Hz)", "{:.1f}"),
+    ("fom_core_dbc", "FoM with the core's power, DAC current times vdd (dBc/Hz)", "{:.1f}"),
+    ("fom_total_dbc", "FoM with the running supply current times vdd (dBc/Hz)", "{:.1f}"),
     ("cpu_s", "bench CPU time (s)", "{:.0f}"),
 ]
 OUT = ROOT / "doc/datasheet.rst"
@@ -158,7 +161,7 @@ Curves
 
 .. figure:: plots/amplitude_code.png
 
-   Peak gate amplitude against DAC code at tt: the model on M1's own transfer curve (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
+   Peak gate amplitude against DAC code at tt: the model on M1's own Id(Vg, Vd) surface (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
 
 .. figure:: plots/phase_noise.png
 

@@ -98,7 +98,7 @@ def amplitude_per_code():
     if len(transistors) < 3:
         raise spice_run.SimulationError("the amplitude sweep holds fewer than two transistor codes besides 8")
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot(list(DAC_CODES), model, marker="o", label="model, M1's own transfer curve")
+    axes.plot(list(DAC_CODES), model, marker="o", label="model, M1's own Id(Vg, Vd) surface")
     codes = sorted(transistors)
     axes.plot(codes, [transistors[code] for code in codes], marker="s", linestyle="none", label="transistors (transient)")
     axes.axhspan(100, 300, color="0.9", label="100 to 300 mV")
