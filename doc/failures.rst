@@ -177,6 +177,9 @@ These figures are from the model bench on osc_core extracted with resistance, be
 Bessel ratio with n_eff below the transistors
    At tt the Bessel ratio with n_eff = 2.77 gave 157.6 mV where the transistor run gave 186.9 mV, 15.7 % low against the 15 % of model_agreement, and 15.3 % low at ss_hot. M1 sits near IC 1.4, where its transfer curve rises more gently than an exponential, so its fundamental current compresses less than the Bessel ratio assumes. The model now balances the currents on M1's own transfer curve, swept on the drawn pierce_core at the corner, and the Bessel figure is printed beside it. The curve gives 164.8 mV at tt (11.8 % low) and 156.7 mV at ss_hot (10.6 % low).
 
+Held drain under the transistors
+   The model balanced the currents on M1's transfer curve, swept with the drain held at its DC point, and kept M1's gds (1.09 mS at tt) in G2 as a fixed loss. It read 164.8 mV at tt against the transistors' 186.8 mV (11.8 % low), and 9.4 to 11.7 % low at ss_hot, ss_cold and ff_cold, which the entry above put down to moderate inversion. The cause was the drain. At a fixed bias current the drain's antiphase swing costs little fundamental at large amplitude, because the mean gate voltage rises to restore Ib, while a fixed loss keeps taking gds V. The model now solves on M1's Id(Vg, Vd) surface, swept over gate and drain in one .dc, with the drain at the network's ratio k and gds taken out of G2. It reads 187.6 mV at tt (0.39 % high) and lies within 1.4 % of the transistors at every corner (model bench, osc_core extracted with wire resistance).
+
 File name taken for a variable
    ``wrdata tank_code$code.txt`` failed with "code.txt: no such variable", because ngspice reads the dot as part of the variable's name. The tank tables are written without an extension.
 
