@@ -30,13 +30,10 @@ rsense sense 0 1 noisy=0
 xsink iref bench_vdd 0 iref_sink
 cload lo 0 100f
 
-* pins, running at the nominal code 8 and bank code {bank_code}
+* pins, running at DAC code {dac_code} and bank code {bank_code}
 rbias_en vdd bias_en 1k
 rosc_en vdd osc_en 1k
-rdac3 vdd dac3 1k
-rdac2 dac2 0 1k
-rdac1 dac1 0 1k
-rdac0 dac0 0 1k
+{dac_pins}
 {bank_pins}
 
 * the core alone, fed by a noiseless current set to the same drain current
@@ -90,8 +87,8 @@ print id_ua id_alone_ua gm_ms noise_full_a2 noise_alone_a2 gamma_core gamma_eq d
 """
 
 
-def measure(told, bank_code=3):
-    """{name: value} of the drain noise run at the corner of told, at the nominal DAC code and the bank code."""
+def measure(told, bank_code=3, dac_code=8):
+    """{name: value} of the drain noise run at the corner of told, at the DAC code and the bank code."""
     top_files = [path for path in core_op.OPTIONAL_TOP_FILES if path.is_file()] + core_op.TOP_FILES
     files = [told["netlist"], *top_files]
     fingers = core_op.core_fingers(files)
@@ -101,16 +98,19 @@ def measure(told, bank_code=3):
         raise netlist.NetlistError(f"the core alone has {len(alone)} fingers, the oscillator's core {len(fingers)}")
     if bank_code not in range(8):
         raise ValueError(f"bank code {bank_code} is not a 3-bit code")
+    if dac_code not in range(16):
+        raise ValueError(f"DAC code {dac_code} is not a 4-bit code")
 
     def total(paths, parameter):
         return " + ".join(f"@n.{path}.nsg13_lv_nmos[{parameter}]" for path in paths)
 
     bank_pins = "\n".join(f"rbank{bit} {'vdd' if (bank_code >> bit) & 1 else '0'} bank{bit} 1k" for bit in (2, 1, 0))
+    dac_pins = "\n".join(f"rdac{bit} {'vdd' if (dac_code >> bit) & 1 else '0'} dac{bit} 1k" for bit in (3, 2, 1, 0))
     folder = Path(told["dir"])
     path = folder / "core_noise.sp"
     path.write_text(DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"],
                                 includes="\n".join(f".include {name}" for name in top_files), root=ROOT, vdd=told["vdd"],
-                                bank_code=bank_code, bank_pins=bank_pins, ids=total(fingers, "ids"),
+                                bank_code=bank_code, bank_pins=bank_pins, dac_code=dac_code, dac_pins=dac_pins, ids=total(fingers, "ids"),
                                 gm=total(fingers, "gm"), gm_alone=total(alone, "gm"), ids_alone=total(alone, "ids")))
     values = spice_run.read_values(spice_run.run(path, folder / "core_noise.log"))
     return {name: spice_run.need(values, name, "core_noise") for name in (

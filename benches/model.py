@@ -49,7 +49,7 @@ STEP = 10e-12
 POINT_LIMIT = 8_000
 SETTLED_PCT = 2.0
 
-TANK_DECK = """* tank per bank code and operating point per DAC code at {corner}
+TANK_DECK = """* tank and operating point per bank code at {corner}
 {circuit}
 
 * pins through 1 kohm, enabled, at DAC code {dac_code}
@@ -104,10 +104,19 @@ foreach code {bank_codes}
   wrdata tank_code$code {tank_names}
 end
 
-* Step the DAC at bank code 3 for the model's amplitude per code.
-alter vbank2 dc = 0
-alter vbank1 dc = {vdd}
-alter vbank0 dc = {vdd}
+.endc
+.end
+"""
+
+DAC_DECK = """* operating point per DAC code at bank code {bank_code} at {corner}
+{circuit}
+
+* pins through 1 kohm, enabled, at bank code {bank_code}
+rbias_en vdd bias_en 1k
+rosc_en vdd osc_en 1k
+{pins}
+
+.control
 foreach dac {dac_codes}
   let level3 = floor($dac / 8) * {vdd}
   let level2 = (floor($dac / 4) - 2 * floor($dac / 8)) * {vdd}
@@ -146,13 +155,14 @@ wrdata surface.txt {names}
 """
 
 
-def pins(dac_code, supply):
+def pins(dac_code, supply, bank_code=0):
     lines = []
     for bit in (3, 2, 1, 0):
         lines += [f"vdac{bit} dac{bit}_drive 0 dc {supply if (dac_code >> bit) & 1 else 0}",
                   f"rdac{bit} dac{bit}_drive dac{bit} 1k"]
     for bit in (2, 1, 0):
-        lines += [f"vbank{bit} bank{bit}_drive 0 dc 0", f"rbank{bit} bank{bit}_drive bank{bit} 1k"]
+        lines += [f"vbank{bit} bank{bit}_drive 0 dc {supply if (bank_code >> bit) & 1 else 0}",
+                  f"rbank{bit} bank{bit}_drive bank{bit} 1k"]
     return "\n".join(lines)
 
 
@@ -162,9 +172,16 @@ def tank_deck(told, fingers, top_files):
     return TANK_DECK.format(
         corner=told["corner"], circuit=core_op.circuit(told, top_files), vdd=told["vdd"], dac_code=NOMINAL_DAC,
         pins=pins(NOMINAL_DAC, told["vdd"]), bank_codes=" ".join(str(code) for code in BANK_CODES),
-        dac_codes=" ".join(str(code) for code in PLOT_CODES), ids=total("ids"), gds=total("gds"),
+        ids=total("ids"), gds=total("gds"),
         test_currents=two_port.TEST_CURRENTS, admittance=two_port.admittance("  "), coil_ohms=COIL_OHMS,
         coil_h=COIL_H, tank_names=" ".join(TANK_NAMES))
+
+
+def dac_deck(told, fingers, top_files, bank_code):
+    return DAC_DECK.format(
+        corner=told["corner"], circuit=core_op.circuit(told, top_files), vdd=told["vdd"], bank_code=bank_code,
+        pins=pins(NOMINAL_DAC, told["vdd"], bank_code), dac_codes=" ".join(str(code) for code in PLOT_CODES),
+        ids=" + ".join(f"@n.{path}.nsg13_lv_nmos[ids]" for path in fingers))
 
 
 def passive(table, gds=0.0):
@@ -289,6 +306,16 @@ def run_tank(told, top_files):
     tables = {code: spice_run.read_table(folder / f"tank_code{code}", TANK_NAMES, "frequency")
               for code in BANK_CODES}
     return values, tables
+
+
+def run_dac_codes(told, top_files, bank_code):
+    """{name: value} of M1's current at every DAC code the bench models, at the bank code."""
+    fingers = core_op.core_fingers([told["netlist"], *top_files])
+    folder = Path(told["dir"])
+    path = folder / "model_dac.sp"
+    path.write_text(dac_deck(told, fingers, top_files, bank_code))
+    print(f"model: operating point per DAC code at bank code {bank_code} at {told['corner']}", file=sys.stderr)
+    return spice_run.read_values(spice_run.run(path, folder / "model_dac.log"))
 
 
 def run_surface(told, gate, drain, reach):
@@ -432,17 +459,37 @@ def main():
         found[f"f_model_code{number}_mhz"] = other_frequency / 1e6
         found[f"gmcrit_code{number}_ms"] = other_gm * 1e3
 
-    # Model the amplitude per DAC code, each at its own operating point at bank code 3
+    # Model the amplitude per DAC code, each at its own operating point at the chosen bank code
+    currents = run_dac_codes(told, top_files, code)
     for dac in PLOT_CODES:
-        bias = spice_run.need(values, f"op_id_dac{dac}", "model_tank")
+        bias = spice_run.need(currents, f"op_id_dac{dac}", "model_dac")
+        found[f"ib_code{dac}_ua"] = bias * 1e6
         found[f"amp_model_code{dac}_mv"] = pierce.large_signal_surface(gate_axis, drain_axis, surface, bias,
                                                                        bare_gmcrit, ratio)[0] * 1e3
 
-    # Run the transistors at further DAC codes for the datasheet's plot, when asked
+    # Run the transistors at further DAC codes when asked, and give each code's phase noise and FoMs from its own
+    # drain noise and currents
+    found.update({f"{name}_code{NOMINAL_DAC}": found[name] for name in ("pn_1mhz_dbc", "fom_core_dbc", "fom_total_dbc")})
+    found[f"idd_code{NOMINAL_DAC}_ma"] = total_power / told["vdd"] * 1e3
     for dac in sweep_codes():
         _, other = osc.transient(told, code, push=False, dac_code=dac)
         other_frequency = waveform.frequency(other["time"], other["v(tank_g)"], *osc.FINAL)
         found[f"amp_tran_code{dac}_mv"] = settled_amplitude(other, *osc.FINAL, 1 / other_frequency)[0] * 1e3
+        print(f"model: drain noise at DAC code {dac} at {told['corner']}", file=sys.stderr)
+        other_noise = core_noise.measure(told, code, dac)
+        other_amplitude = found[f"amp_model_code{dac}_mv"] * 1e-3
+        if not other_amplitude > 0:
+            raise ValueError(f"the model finds no oscillation at DAC code {dac}")
+        other_pn = pierce.phase_noise(other_amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3,
+                                      other_noise["gamma_eq"], kelvin)
+        other_supply = -waveform.mean(other["time"], other["i(vsupply)"], *osc.FINAL)
+        other_core = spice_run.need(currents, f"op_id_dac{dac}", "model_dac")
+        found[f"idd_code{dac}_ma"] = other_supply * 1e3
+        found[f"pn_1mhz_dbc_code{dac}"] = other_pn
+        found[f"fom_core_dbc_code{dac}"] = pierce.figure_of_merit(other_pn, frequency, OFFSET_HZ,
+                                                                  told["vdd"] * other_core)
+        found[f"fom_total_dbc_code{dac}"] = pierce.figure_of_merit(other_pn, frequency, OFFSET_HZ,
+                                                                   told["vdd"] * other_supply)
 
     found["step_ps"] = told["step"] * 1e12
     found["time_points"] = points

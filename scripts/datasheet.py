@@ -18,6 +18,16 @@ PORTING = ROOT / "doc/porting.rst"
 CLOCK_MHZ = 32.0
 DRAWN = ["osc_core", "pierce_core", "cap_bank", "bias_dac"]
 MODEL_RUN = ROOT / "build/signoff/pavpierce/spec/model"
+SWEEP_RUN = ROOT / "build/signoff/pavpierce.sim.model/spec/model/tt"
+CODE_FIGURES = [
+    ("ib_code{code}_ua", "core current, DAC output (uA)", "{:.0f}"),
+    ("amp_tran_code{code}_mv", "gate amplitude, transistors (mV)", "{:.1f}"),
+    ("amp_model_code{code}_mv", "gate amplitude, model (mV)", "{:.1f}"),
+    ("idd_code{code}_ma", "running supply current, buffer included (mA)", "{:.3f}"),
+    ("pn_1mhz_dbc_code{code}", "phase noise at 1 MHz, model (dBc/Hz)", "{:.1f}"),
+    ("fom_core_dbc_code{code}", "FoM with the core's power (dBc/Hz)", "{:.1f}"),
+    ("fom_total_dbc_code{code}", "FoM with the running supply current (dBc/Hz)", "{:.1f}"),
+]
 MODEL_FIGURES = [
     ("bank_code", "bank code nearest 2.40 GHz in the model's network", "{:.0f}"),
     ("f0_model_mhz", "f0 of the network at that code (MHz)", "{:.1f}"),
@@ -298,6 +308,46 @@ def model_table():
     return "\n".join(lines) + "\n"
 
 
+def logged_values(path):
+    if not path.is_file():
+        raise OSError(f"{path} is missing: run signoff, and make amplitude-sweep for the codes besides 8")
+    found = {}
+    for line in path.read_text().split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name.strip()] = float(value)
+    return found
+
+
+def code_table():
+    """Amplitude, supply current, phase noise and FoM against the DAC code at tt, from the model bench's run at the
+    nominal code and from make amplitude-sweep."""
+    main = logged_values(MODEL_RUN / "tt/command.log")
+    sweep = logged_values(SWEEP_RUN / "command.log")
+    codes = sorted({int(name[len("amp_tran_code"):-len("_mv")]) for name in sweep
+                    if name.startswith("amp_tran_code") and name.endswith("_mv")} | {8})
+    if len(codes) < 3:
+        raise ValueError("the amplitude sweep holds fewer than two DAC codes besides 8")
+    lines = ["", "DAC code at tt", "--------------", "",
+             "A radio that needs more phase-noise margin can run a higher DAC code. The transistor figures come from "
+             "transients of the extracted osc_core at the bank code nearest 2.40 GHz (model bench, code 8 in the "
+             "signoff run, the others from ``make amplitude-sweep``), and phase noise and FoM from the model with "
+             "each code's own drain noise.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", *(f"     - code {code}" for code in codes)]
+    for pattern, about, form in CODE_FIGURES:
+        cells = []
+        for code in codes:
+            name = pattern.format(code=code)
+            source = main if code == 8 else sweep
+            if name == "amp_tran_code8_mv":
+                name = "amp_tran_mv"
+            if name not in source:
+                raise ValueError(f"the model run of code {code} printed no {name}")
+            cells.append(form.format(source[name]))
+        lines += [f"   * - {about}", *(f"     - {cell}" for cell in cells)]
+    return "\n".join(lines) + "\n"
+
+
 def drawn_blocks():
     """Each drawn block's own configuration: its verdict, DRC, LVS and row on the extracted netlist."""
     lines = ["", "Drawn blocks", "------------", "",
@@ -350,7 +400,7 @@ def open_checks():
 def main():
     print("datasheet: reading", VALUES.relative_to(ROOT))
     measured = read_values()
-    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + model_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
+    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + model_table() + code_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
             + open_checks())
     OUT.write_text(text)
     print("datasheet: wrote", OUT.relative_to(ROOT))
