@@ -3,7 +3,7 @@ Pierce core alone at its nominal current
 
 * the DAC's nominal current into the drain, the gate biased through the coil
 vdd vdd 0 {vdd}
-ibias vdd tank_d dc 1.16m
+ibias vdd tank_d dc 1.0m
 xcoil tank_g tank_d coil
 xcore tank_g tank_d 0 pierce_core
 .nodeset v(tank_d)=0.5 v(tank_g)=0.5

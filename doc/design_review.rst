@@ -135,3 +135,73 @@ Sound on review
 ---------------
 
 Gmcrit = 4 w Ct / Q whatever the C3 split when C1 = C2 holds for the closed form. The full network departs from it: Gmcrit rises with the capacitance between gate and drain (core_op at tt, schematic: 10.18 mS at bank code 0 and 12.33 mS at code 7), which is why C3 is kept small. The worked example's arithmetic, a supply current of about 1.9 mA at tt against 3.2 mA, the bank switch nodes staying reverse-biased off and near vss on, the filter's settling and area, a start-up time constant of 1 to 10 ns and a buffer loading under 2 % of the tank loss were found sound.
+
+Review of the signed-off core and of the plan for the fine tune and the cross-coupled variant
+---------------------------------------------------------------------------------------------
+
+The signed-off design was read against the bias DAC's netlist and operating points at the four corners and at a fast, hot, high-supply crossing, M1's Id(Vg, Vd) surface, the benches' sources and loads, and a timed CI run, and the plan for the re-target, the DAC repair, the solver, the fine tune and the cross-coupled variant was then read against the specification. Each finding was checked, and the plan carries its fix. Rows of the fine tune and of the cross-coupled variant cover parts that are not built yet, and those findings stay open on the pending list until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18
+     - The iref pin did not sit at the bench sink's diode voltage: 133 mV above it at ff, 85 C, 1.32 V (the sink gave 21.28 uA and code 8 read 7.5 % high) and 78 mV below at ss_cold (19.14 uA). A clamp biased from a copy of the sink's diode cannot lift the pin at ss_cold.
+     - Breaks ib_nominal at a crossing, and the amplitude follows the radio's sink
+     - iref is turned round. The radio's block sources 20 uA into the pin, which ends in an on-chip NMOS diode that copies the source's reference device, and an NMOS mirror draws the PMOS reference's current.
+     - bias bench, row iref_offset (the pin against the source's reference diode) at every corner; dac bench, row ib_nominal at every corner and at the crossings of ``make crossings`` (doc/crossings.rst).
+   * - DR-19
+     - The cascode bias sat at 22 to 39 mV at every corner, so the units' source-drain voltage followed vdd (0.267 to 0.641 V), and the reference cascode went into triode at the fast, hot, high-supply crossing. A regulation of the units' drain is a feedback loop that the plan did not check.
+     - Breaks ib_nominal at a crossing; an unchecked loop
+     - An error amplifier holds the units' common drain at the reference's drain, and the reference cascode has a bias of its own.
+     - bias bench, rows loop_margin (phase margin, at least 45 deg) and loop_startup (bias_en to the loop settled) at every corner; dac rows at every corner and crossing.
+   * - DR-20
+     - The model held M1's drain at its DC point and kept M1's output conductance as a fixed loss in Gmcrit, so it read 164.8 mV at tt against the transistors' 186.8 mV, and the nominal code chosen from it put tt 25 % above the 150 mV target.
+     - model_agreement at 79 % of its limit; the design target missed
+     - The model solves on M1's own Id(Vg, Vd) surface with the drain swinging at the network's ratio and gds out of the linear loss. The nominal current is chosen from it, M1 is widened to 200 um so that gm/Gmcrit still holds 1.35 at ss_hot, and the DAC has a 60 uA LSB, 6 % of its nominal 1000 uA.
+     - model bench, amp_error_pct at every corner (model_agreement); osc row amp_target at tt; core_op rows core_gm_margin and core_ft at every corner; tests/test_model.py (a square-law surface with channel-length modulation, solved by hand); ``make amplitude-sweep`` and the datasheet's table against the DAC code.
+   * - DR-21
+     - core_dac_noise was listed with its best figure from the leaves, while the model bench reads more on the extracted osc_core, and the datasheet's FoM worked back to a power that no document named.
+     - A misleading datasheet
+     - The listed figure is the model bench's reading on osc_core, and the FoM is printed for the core's power (the DAC's output current times vdd) and for the running supply current, each named.
+     - model bench figures dac_noise_db, fom_core_dbc and fom_total_dbc at every corner; signoff/pending.
+   * - DR-22
+     - The plan said that the kit's deck checks the wide-line spacing exactly. Its M2.e passes two 2 um Metal2 lines 0.22 um apart over 10 um.
+     - A wide-line slip ships with zero DRC errors
+     - The own script measures the wide-line spacing, and the kit's rule stays a tool item.
+     - layout_rules row wide_metal on every drawn cell; fault wide_metal_gap; signoff/pending layout_wide_metal.
+   * - DR-23
+     - ngspice here uses Sparse 1.3 unless a deck selects KLU, and CI's time went to factoring the extracted RC network.
+     - The remaining modes do not fit CI
+     - Every transient deck on an extracted netlist selects KLU, and no .noise deck does.
+     - tests/test_solver.py; every bench's cpu_s; the failures note, corrected by one osc run at tt with each solver (452 s against 146 s of CPU, the same figures); the CI wall time in the README.
+   * - DR-24
+     - A MOS varactor tied to the tank nodes, which sit at about 0.46 V, gives at most 1.35 to 1.6 % of fine range under the Kvco limit, and a PMOS well on vdd lets the supply tune the oscillator.
+     - Breaks the fine range; pushing
+     - The varactor pair is AC-coupled through cap_cmim with its tank-side terminals returned to fixed levels and its gates on vtune.
+     - *not built yet*: osc rows on fine range, overlap and Kvco at every corner, and the varactor's own configuration.
+   * - DR-25
+     - Resistor noise at the varactor's bias becomes phase noise: 100 kohm on vtune gives -106 dBc/Hz at 1 MHz at 120 MHz/V.
+     - Breaks phase_noise with the fine tune in place
+     - A small series resistor on the virtual-ground midpoint, megohm returns on the tank side, and every FM term carried in the model from .noise at 1 MHz.
+     - *not built yet*: the model bench's FM terms and the fine tune's penalty at every corner.
+   * - DR-26
+     - In the complementary cross-coupled variant, VTn + abs(VTp) is close to 1.0 V at ss_cold, so the pairs leave the tail about 0.12 V at 1.08 V.
+     - The variant does not start or holds no current at ss_cold
+     - A single-device tail in weak inversion switched at its gate, PMOS wells on the pair's common source, and the stack checked on the kit's operating points before sizing.
+     - *not built yet*: the variant's start-up and amplitude rows at ss_cold and a tail headroom figure at every corner.
+   * - DR-27
+     - With the two buffers' loss, the exercise's 192 uA gives 297 mV differential, and at ss_hot -108 dBc/Hz then needs a noise factor that the switching pairs and an unfiltered tail exceed.
+     - Breaks phase_noise at ss_hot for the variant
+     - About 300 uA, a filtered tail, and an FoM aim of 183 dBc/Hz at tt; the exercise's 192 uA stays as the model's worked example.
+     - *not built yet*: the variant's model rows and a pytest of the exercise's figures.
+   * - DR-28
+     - A node capacitance of the variant moves f0 about six times more than at the Pierce's drain, so the buffers' own load change and PMOS wells on vdd use up the pushing margin.
+     - Breaks pushing for the variant
+     - PMOS wells on the pair's common source, and at most 4 fF of differential change over the supply range.
+     - *not built yet*: the variant's pushing row at every corner.
