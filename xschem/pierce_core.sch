@@ -8,14 +8,14 @@ T {Pierce core} -200 -330 0 0 0.5 0.5 {}
 C {iopin.sym} -180 -250 0 0 {name=p1 lab=tank_g}
 C {iopin.sym} -180 -220 0 0 {name=p2 lab=tank_d}
 C {iopin.sym} -180 -190 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=tank_d}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank_g}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {IC 1.35 at 1.18 mA (W/L 1230), fT 14.4 GHz, gm 16.4 mS;
+T {W/L 1540 for about 1.0 mA at IC near 0.85;
 10 um fingers with the gate ring contacted at both ends
-keep the gate resistance near 3 ohm and the layout at 16 devices} 60 -50 0 0 0.2 0.2 {}
+keep the gate resistance near 3 ohm and the layout at 20 devices} 60 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1a model=cap_cmim w=17.35u l=17.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=tank_g}
