@@ -93,7 +93,7 @@ vbench bench_vdd 0 {vdd}
 xdut tank_g_osc tank_d_osc iref bias_en osc_en dac3 dac2 dac1 dac0 pin2_osc pin1_osc pin0_osc lo vdd_osc 0 pavpierce
 vsupply_osc vdd_osc 0 {vdd}
 xcoil tank_g_osc tank_d_osc coil
-xsink iref bench_vdd 0 iref_sink
+xsource iref bench_vdd 0 iref_source
 cload lo 0 100f
 rbias_en vdd_osc bias_en 1k
 rosc_en vdd_osc osc_en 1k

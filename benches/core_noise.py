@@ -27,7 +27,7 @@ lpath tank_g tank_d 1
 cshort_g tank_g 0 1
 csense tank_d sense 1
 rsense sense 0 1 noisy=0
-xsink iref bench_vdd 0 iref_sink
+xsource iref bench_vdd 0 iref_source
 cload lo 0 100f
 
 * pins, running at the nominal code 8 and bank code {bank_code}

@@ -30,7 +30,7 @@ vbench bench_vdd 0 {vdd}
 * oscillator, coil, reference and load
 xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce
 xcoil tank_g tank_d coil
-xsink iref bench_vdd 0 iref_sink
+xsource iref bench_vdd 0 iref_source
 cload lo 0 100f"""
 
 DECK = """* core operating point at {corner}

@@ -8,7 +8,7 @@ vbench bench_vdd 0 {vdd}
 * core, coil, reference, and the LO buffer's input as the buffer bench measures it at tt
 xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 vdd 0 osc_core
 xcoil tank_g tank_d coil
-xsink iref bench_vdd 0 iref_sink
+xsource iref bench_vdd 0 iref_source
 cbuffer tank_d 0 33f
 rbuffer tank_d buffer_dc 7.3k
 cblock buffer_dc 0 1n

@@ -1,9 +1,9 @@
 bias_dac alone at code 8 into the core's drain voltage
 .include benches/parts.spice
 
-* power the DAC and its reference sink
+* power the DAC and its reference source
 vdd vdd 0 {vdd}
-xsink iref vdd 0 iref_sink
+xsource iref vdd 0 iref_source
 
 * drive the control pins through 1 kohm, running at code 8
 vbias bias_en_drive 0 {vdd}

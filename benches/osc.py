@@ -87,7 +87,7 @@ def circuit(told, title, supply, bank_steps, osc_steps, dac_code=NOMINAL_DAC):
         "* oscillator, coil, reference and load",
         "xdut tank_g tank_d iref bias_en osc_en dac3 dac2 dac1 dac0 bank2 bank1 bank0 lo vdd 0 pavpierce",
         "xcoil tank_g tank_d coil",
-        "xsink iref bench_vdd 0 iref_sink",
+        "xsink iref bench_vdd 0 iref_source",
         f"cload lo 0 {LOAD_FARADS:g}",
         "",
         "* digital pins",
