@@ -1,9 +1,9 @@
 bias_dac code sweep into the core
 .include benches/parts.spice
 
-* power the DAC and its reference sink
+* power the DAC and its reference source
 vdd vdd 0 {vdd}
-xsink iref vdd 0 iref_sink
+xsource iref vdd 0 iref_source
 
 * drive the control pins through 1 kohm
 vbias bias_en_drive 0 {vdd}
@@ -70,7 +70,7 @@ while $code lt 16
 end
 
 * report the nominal code, the steps and every code
-let error = 100 * ($ib_8 - 1160) / 1160
+let error = 100 * ($ib_8 - 1000) / 1000
 echo "ib_ua = $ib_8"
 echo "ib_error_pct = $&error"
 echo "min_step_ua = $low"
