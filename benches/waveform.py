@@ -116,3 +116,23 @@ def pushing(frequency_low, frequency_high, supply_low, supply_high):
     if not supply_high > supply_low:
         raise MeasureError(f"supply range {supply_low:g} to {supply_high:g} V is empty")
     return (frequency_high - frequency_low) / (supply_high - supply_low)
+
+
+def settling_time(time, value, final, band, stop):
+    """Time after which value stays within band of final until stop, interpolated at its last entry into the band."""
+    if not band > 0:
+        raise MeasureError(f"band {band:g} is not positive")
+    time = np.asarray(time, float)
+    error = np.abs(np.asarray(value, float) - final)
+    if time[0] >= stop or time[-1] < stop:
+        raise MeasureError(f"stop {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = time <= stop
+    time, error = time[inside], error[inside]
+    if error[-1] > band:
+        raise MeasureError(f"the value is {error[-1]:g} from its final {final:g} at {stop:g} s, outside {band:g}")
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))

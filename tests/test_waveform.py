@@ -150,3 +150,40 @@ def test_range_margins_refuse_a_bad_sweep():
         waveform.range_margins({0: 2.41e9}, 2.4e9)
     with pytest.raises(waveform.MeasureError):
         waveform.range_margins({0: 2.38e9, 7: 2.41e9}, 2.4e9)
+
+
+def test_settling_time_of_a_known_exponential():
+    print("settling: 1 - exp(-t / 100 ns) from 50 ns into 1 % of its final value")
+    time = np.arange(0, 2e-6, 1e-10)
+    value = np.where(time > 50e-9, 1 - np.exp(-(time - 50e-9) / 100e-9), 0.0)
+    settled = waveform.settling_time(time, value, 1.0, 0.01, 1.9e-6)
+    assert settled - 50e-9 == pytest.approx(100e-9 * np.log(100), rel=1e-3)
+
+
+def test_settling_time_takes_the_last_entry():
+    print("settling: a ringing approach enters the band twice")
+    time = np.arange(0, 1e-6, 1e-10)
+    value = np.where(time < 200e-9, 0.0, np.where(time < 300e-9, 1.0, np.where(time < 400e-9, 0.5, 1.0)))
+    assert waveform.settling_time(time, value, 1.0, 0.05, 0.9e-6) == pytest.approx(400e-9, abs=1e-10)
+    assert waveform.settling_time(time, 2 - value, 1.0, 0.05, 0.9e-6) == pytest.approx(400e-9, abs=1e-10)
+
+
+def test_settling_time_of_a_settled_signal_is_its_start():
+    print("settling: inside the band throughout")
+    time = np.arange(0, 1e-6, 1e-9)
+    assert waveform.settling_time(time, np.full(time.size, 0.3), 0.3, 1e-3, 0.5e-6) == 0.0
+
+
+@pytest.mark.parametrize("band, stop", [(0.01, 2e-6), (0.0, 0.5e-6), (0.01, -1e-9)])
+def test_settling_time_fails_outside_the_run_or_band(band, stop):
+    print(f"settling: band {band}, stop {stop}")
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settling_time(time, np.ones(time.size), 1.0, band, stop)
+
+
+def test_settling_time_fails_when_still_moving():
+    print("settling: a ramp that never settles")
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(waveform.MeasureError):
+        waveform.settling_time(time, time * 1e6, 1.0, 0.01, 0.5e-6)
