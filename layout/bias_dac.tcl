@@ -4,6 +4,9 @@ cellname create bias_dac
 load bias_dac
 units microns
 
+# units of the always-on base, as Mb[base:1] in the schematic
+set base 26
+
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
@@ -63,24 +66,171 @@ proc via {layers x y} {
     }
 }
 
-# Every drop onto a net's horizontal track is noted, and the track is drawn over its drops afterwards.
-proc drop {net x {band above}} {
-    global drops
-    lappend drops($band,$net) $x
+# MOS devices
+
+# Every MOS is drawn with its gate contact below, a tie ring, and the ring 0.8 um from the channel.
+# The generator then puts its parts at fixed offsets from the centre, which these procedures give.
+proc mos {name kind w l nf x y args} {
+    global dev
+    place $name sg13g2::sg13_lv_${kind}mos $x $y 0 w $w l $l nf $nf guard 1 topc 0 botc 1 \
+        viasrc 100 viadrn 100 set_y_to_guard 0.8 {*}$args
+    set pitch [expr {$l + 0.38}]
+    array set dev [list $name,x $x $name,y $y $name,w $w $name,nf $nf $name,pitch $pitch \
+        $name,half [expr {$nf * $pitch / 2.0 + 0.97}] $name,height [expr {$w + 3.07}]]
 }
-proc tracks {layer ys {band above}} {
-    global drops
-    foreach {net y} $ys {
-        if {![info exists drops($band,$net)]} continue
-        set xs [lsort -real $drops($band,$net)]
-        hwire $layer $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
-    }
+# a device standing on the line y0
+proc mos_on {name kind w l nf x y0 args} {
+    mos $name $kind $w $l $nf $x [expr {$y0 + ($w + 3.07) / 2.0}] {*}$args
+}
+proc sd_x {name j} {
+    global dev
+    expr {$dev($name,x) + ($j - $dev($name,nf) / 2.0) * $dev($name,pitch)}
+}
+proc gate_x {name k} {
+    global dev
+    expr {[sd_x $name $k] + $dev($name,pitch) / 2.0}
+}
+proc sd_top {name} {
+    global dev
+    expr {$dev($name,y) + $dev($name,w) / 2.0 + 0.065}
+}
+proc sd_bottom {name} {
+    global dev
+    expr {$dev($name,y) - $dev($name,w) / 2.0 + 0.125}
+}
+proc gate_y {name} {
+    global dev
+    expr {$dev($name,y) - $dev($name,w) / 2.0 - 0.125}
+}
+proc ring_top {name} {
+    global dev
+    expr {$dev($name,y) + $dev($name,height) / 2.0 - 0.46}
+}
+proc ring_bottom {name} {
+    global dev
+    expr {$dev($name,y) - $dev($name,height) / 2.0 + 0.46}
+}
+proc bottom {name} {
+    global dev
+    expr {$dev($name,y) - $dev($name,height) / 2.0}
+}
+proc top {name} {
+    global dev
+    expr {$dev($name,y) + $dev($name,height) / 2.0}
 }
 
-# Metal4 columns carry each net between the bands, at these x
+# tie a source to the device's own ring
+proc tie {name j} {
+    global dev
+    set x [sd_x $name $j]
+    rect m1 [expr {$x - 0.15}] [expr {[sd_top $name] - 0.1}] [expr {$x + 0.15}] [expr {[ring_top $name] + 0.08}]
+}
+
+# a contact on the gate bar of a device whose gates are joined, at gate k
+proc gate_contact {name k} {
+    set x [gate_x $name $k]
+    set y [gate_y $name]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via1 $x $y
+    return $x
+}
+
+# join drain j to the gate bar beside it, for a diode
+proc diode {name j} {
+    global dev
+    set x [sd_x $name $j]
+    set k [expr {$j == $dev($name,nf) ? $j - 1 : $j}]
+    set side [expr {$j == $dev($name,nf) ? -1 : 1}]
+    set xv [expr {$x + $side * min(0.45, $dev($name,pitch) / 2.0)}]
+    set y [gate_y $name]
+    rect m1 [expr {$xv - 0.15}] [expr {$y - 0.15}] [expr {$xv + 0.15}] [expr {$y + 0.15}]
+    via via1 $xv $y
+    rect m2 [expr {min($x - 0.1, $xv - 0.15)}] [expr {$y - 0.15}] [expr {max($x + 0.1, $xv + 0.15)}] [expr {$y + 0.15}]
+    vwire m2 $x [expr {$y - 0.15}] $dev($name,y)
+}
+
+# Routing
+
+# A stub on Metal2 runs from a device to its net's Metal3 track in a band; the tracks are assigned once
+# every stub is known, packing nets whose stubs do not overlap onto one track. Metal4 columns carry a net
+# between bands.
+array set band {}
+proc stub {bandname net x y} {
+    global stubs
+    lappend stubs($bandname) [list $net $x $y]
+}
+proc drop {bandname net x} {
+    global stubs
+    lappend stubs($bandname) [list $net $x ""]
+}
+proc up {name j net bandname} {
+    global dev
+    stub $bandname $net [sd_x $name $j] $dev($name,y)
+}
+proc ring_tap {name net bandname {x ""}} {
+    global dev
+    if {$x eq ""} {set x [expr {$dev($name,x) - $dev($name,half) + 0.46}]}
+    via via1 $x [ring_top $name]
+    stub $bandname $net $x [ring_top $name]
+}
+proc gate_down {name k net bandname} {
+    stub $bandname $net [gate_contact $name $k] [gate_y $name]
+}
+
+# give each net of a band one track, from y0 by step (negative to go down), and draw tracks and stubs
+proc route {bandname y0 step} {
+    global stubs track column landings
+    foreach item $stubs($bandname) {
+        lassign $item net x y
+        lappend xs($net) $x
+    }
+    if {[info exists column]} {
+        foreach net [array names xs] {
+            if {[info exists column($net)] && [lsearch -exact $track(columns,$bandname) $net] >= 0} {
+                lappend xs($net) $column($net)
+            }
+        }
+    }
+    set spans {}
+    foreach net [array names xs] {
+        set sorted [lsort -real $xs($net)]
+        lappend spans [list $net [expr {[lindex $sorted 0] - 0.15}] [expr {[lindex $sorted end] + 0.15}]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + 0.3 > $left} {incr k}
+        if {$k == [llength $ends]} {lappend ends $right} else {lset ends $k $right}
+        set y [expr {$y0 + $k * $step}]
+        set track($bandname,$net) $y
+        hwire m3 $y $left $right
+    }
+    foreach item $stubs($bandname) {
+        lassign $item net x y
+        set yt $track($bandname,$net)
+        if {$y ne ""} {
+            vwire m2 $x $y $yt
+            via via2 $x $yt
+        }
+    }
+    foreach net [array names xs] {
+        if {[info exists column($net)] && [lsearch -exact $track(columns,$bandname) $net] >= 0} {
+            via via3 $column($net) $track($bandname,$net)
+            lappend landings($net) $track($bandname,$net)
+        }
+    }
+    return [expr {$y0 + ([llength $ends] - 1) * $step}]
+}
+
+# Metal4 columns, each landing on the tracks of the bands it joins
 array set column {
-    iref -55.5 g3 -30.5 g2 -29.5 g1 -28.5 g0 -27.5 vg -20.5 bias_en -15.8 vcas -12.5 vss -8.5
-    xr -0.88 vcb 0.88 vr 13.5 vgf 20.5 vdd 24.0 gcd 26.3 gco 42.3
+    iref -55.5 vbr -53.0 g3 -41.4 g2 -34.2 g1 -27.0 g0 -19.8 vcas -4.0 gb -1.8
+    vss -8.5 bias_off -6.0 vg -13.0 x 1.4 xr 3.0 vdd 24.0 vgf 20.5 gcd 26.3 gco 42.3
+}
+proc joins {bandname nets} {
+    global track
+    set track(columns,$bandname) $nets
 }
 proc land {net y} {
     global column landings
@@ -90,8 +240,8 @@ proc land {net y} {
 
 # source row
 
-# Every finger is one 3 um by 0.5 um unit. The reference and its drain partner sit at the centre,
-# the bits are spread evenly over each half and mirrored, and a shorted dummy ends each side.
+# Every finger is one 3 um by 0.5 um unit. The reference sits at the centre with its drain partner, the bits
+# and the base are spread evenly over each half and mirrored, and a shorted dummy ends each side.
 proc spread {counts} {
     set total 0
     foreach {bit n} $counts {incr total $n; set used($bit) 0}
@@ -99,6 +249,7 @@ proc spread {counts} {
     for {set k 1} {$k <= $total} {incr k} {
         set best ""
         foreach {bit n} $counts {
+            if {$n == 0} continue
             set lag [expr {$n * $k / double($total) - $used($bit)}]
             if {$best eq "" || $lag > $bestlag} {set best $bit; set bestlag $lag}
         }
@@ -107,30 +258,60 @@ proc spread {counts} {
     }
     return $order
 }
-set left [spread {3 28 2 14 1 7 0 4 b 1}]
-set right [lreverse $left]
-set right [lreplace $right [lsearch $right 0] [lsearch $right 0] x]
-set fingers [concat e $left d r p p $right e]
+foreach {bit n} [list 3 24 2 12 1 6 0 3 b $base] {
+    set share($bit) [expr {($n + 1) / 2}]
+    set units($bit) $n
+}
+# the left half must be even, so that the reference starts on a source
+set count 0
+foreach bit {3 2 1 0 b} {incr count $share($bit)}
+if {$count % 2} {incr share(b) -1}
+set left {}
+set right {}
+foreach bit {3 2 1 0 b} {
+    lappend left $bit $share($bit)
+    lappend right $bit [expr {$units($bit) - $share($bit)}]
+}
+set right_count 0
+foreach {bit n} $right {incr right_count $n}
+set left [spread $left]
+set right [lreverse [spread $right]]
+set fingers [concat e $left r d $right e]
 puts "bias_dac: [llength $fingers] fingers in the source row"
+
+# nets of the diffusions, walked from the left end: units alternate vdd and a drain, dummies keep vdd,
+# and the reference's partner leads into the right half on x or vdd, whichever ends the row on vdd
+set nets vdd
+foreach finger $fingers {
+    set here [lindex $nets end]
+    switch $finger {
+        e {set next vdd}
+        r {set next xr}
+        d {set next [expr {$right_count % 2 ? "x" : "vdd"}]}
+        default {set next [expr {$here eq "vdd" ? "x" : "vdd"}]}
+    }
+    lappend nets $next
+}
+if {[lindex $nets end] ne "vdd"} {error "the row ends on [lindex $nets end], not vdd"}
+set column(xr) [expr {([lsearch $nets xr] - [llength $fingers] / 2.0) * 0.88}]
 
 set yrow 47.0
 set pitch 0.88
-place row sg13g2::sg13_lv_pmos 0 $yrow 0 w 3 l 0.5 nf [llength $fingers] guard 1 conn_gates 0 \
+set nf [llength $fingers]
+place row sg13g2::sg13_lv_pmos 0 $yrow 0 w 3 l 0.5 nf $nf guard 1 conn_gates 0 \
     topc 0 botc 1 viasrc 100 viadrn 100 viagate 100 set_y_to_guard 0.8
-# The generator puts diffusion j and gate k of the centred row at these x.
-proc diffusion {j} {global pitch; expr {-50.16 + $pitch * $j}}
-proc gate {k} {global pitch; expr {-49.72 + $pitch * $k}}
+proc diffusion {j} {global pitch nf; expr {($j - $nf / 2.0) * $pitch}}
 
 # gate nets of the row, each on its own bus below
-array set gatenet {3 g3 2 g2 1 g1 0 g0 b vgf p vgf r vg e vdd d vdd x vdd}
+array set gatenet {3 g3 2 g2 1 g1 0 g0 b gb r vg e vdd d vdd}
 set buses {}
-foreach net {g3 g2 g1 g0 vgf vg} offset {3.3 3.9 4.5 5.1 5.7 6.3} {
+foreach net {g3 g2 g1 g0 gb vg} offset {3.3 3.9 4.5 5.1 5.7 6.3} {
     lappend buses $net [expr {$yrow - $offset}]
 }
 array set busy $buses
 set k 0
 foreach finger $fingers {
-    set x [gate $k]
+    set x [expr {[diffusion $k] + $pitch / 2}]
     set net $gatenet($finger)
     if {$net eq "vdd"} {
         # dummies are tied off to the n-well ring below their gate contact
@@ -139,68 +320,46 @@ foreach finger $fingers {
     } else {
         vwire m2 $x [expr {$yrow - 1.6}] $busy($net)
         via via2 $x $busy($net)
-        drop $net $x row
+        lappend busx($net) $x
     }
     incr k
 }
 foreach {net y} $buses {
-    drop $net $column($net) row
+    lappend busx($net) $column($net)
+    set xs [lsort -real $busx($net)]
+    hwire m3 $y [expr {[lindex $xs 0] - 0.15}] [expr {[lindex $xs end] + 0.15}]
     land $net $y
 }
-tracks m3 $buses row
 
-# sources to the ring and the vdd bus, drains to the x bus; xr and vcb leave on Metal4
+# sources to the ring and the vdd bus, drains to the x bus; the reference's drain leaves on Metal4
 set yvdd [expr {$yrow + 3.3}]
 set yx [expr {$yrow + 4.6}]
-for {set j 0} {$j <= [llength $fingers]} {incr j} {
+for {set j 0} {$j <= $nf} {incr j} {
     set x [diffusion $j]
-    if {$j % 2 == 1 || $j == 0 || $j == [llength $fingers]} {
-        rect m1 [expr {$x - 0.15}] [expr {$yrow + 1.4}] [expr {$x + 0.15}] [expr {$yrow + 2.6}]
-        vwire m2 $x [expr {$yrow + 1.5}] $yvdd
-        via via2 $x $yvdd
-    } elseif {$j == 56 || $j == 58} {
-        via via2 $x $yrow
-        rect m3 [expr {$x - 0.15}] [expr {$yrow - 0.3}] [expr {$x + 0.15}] [expr {$yrow + 0.3}]
-        land [expr {$j == 56 ? "xr" : "vcb"}] $yrow
-    } else {
-        vwire m2 $x [expr {$yrow + 1.5}] [expr {$yx - 0.4}]
-        via via2 $x [expr {$yx - 0.4}]
+    switch [lindex $nets $j] {
+        vdd {
+            rect m1 [expr {$x - 0.15}] [expr {$yrow + 1.4}] [expr {$x + 0.15}] [expr {$yrow + 2.6}]
+            vwire m2 $x [expr {$yrow + 1.5}] $yvdd
+            via via2 $x $yvdd
+        }
+        xr {
+            via via2 $x $yrow
+            rect m3 [expr {$x - 0.15}] [expr {$yrow - 0.3}] [expr {$x + 0.15}] [expr {$yrow + 0.3}]
+            land xr $yrow
+        }
+        x {
+            vwire m2 $x [expr {$yrow + 1.5}] [expr {$yx - 0.4}]
+            via via2 $x [expr {$yx - 0.4}]
+        }
     }
 }
-hwire m3 $yvdd -50.4 50.4 0.8
-hwire m3 $yx -49.5 49.5 1.2
+set row_edge [expr {[diffusion $nf] + 0.3}]
+hwire m3 $yvdd [expr {-$row_edge}] $row_edge 0.8
+hwire m3 $yx [expr {-$row_edge}] [expr {max($row_edge, $column(x) + 0.3)}] 1.2
+land x $yx
+land vdd $yvdd
 
-# switches and bias devices, gates down and sources and drains up
-
-# tracks above the devices, tracks below them, and the port bars at the edge
-set above {}
-foreach net {vss vdd vgf g0 g1 g2 g3 vg vcas vcb xr vr gco gcd} {
-    lappend above $net [expr {12.7 + 0.6 * [llength $above] / 2}]
-}
-array set ya $above
-set below {gco 1.8 vcas 2.4 vr 3.0 vcb 3.6}
-array set yb $below
-set yport 0.6
-
-# a stub from a pin to its net: up to the tracks above, down to those below or to a port bar
-proc tap {net x y} {
-    global ya
-    vwire m2 $x $y $ya($net)
-    via via2 $x $ya($net)
-    drop $net $x
-}
-proc tapdown {net x y} {
-    global yb yport bars
-    if {[info exists yb($net)]} {
-        vwire m2 $x $y $yb($net)
-        via via2 $x $yb($net)
-        drop $net $x below
-    } else {
-        vwire m2 $x $y $yport
-        via via2 $x $yport
-        lappend bars($net) $x
-    }
-}
+# switches and small devices, gates down and sources and drains up
 
 # kind, width, length, x, then the nets of source, drain, gate and bulk
 set small {
@@ -213,117 +372,180 @@ set small {
     Mu0 p 1 0.13 -21.6 vdd g0 dac0 vdd
     Ms0 n 1 0.13 -18.0 g0 vgf dac0 vss
     Mpg p 1 0.13 -14.4 vdd vg bias_en vdd
-    Mpc p 1 0.13 -10.8 vdd vcas bias_en vdd
-    Mrc p 1.1 0.13 -7.2 xr vg vcas vdd
-    Mcb p 1 0.2 -3.6 vcb vcas vcas vdd
-    Mnr n 4 0.13 3.6 vss vr vr vss
-    Mns n 4 0.13 7.2 vss vcas vr vss
+    Mip p 1 0.13 -10.8 vdd bias_off bias_en vdd
+    Min n 1 0.13 -7.2 vss bias_off bias_en vss
+    Mub p 1 0.13 -3.6 vdd gb bias_en vdd
+    Msb n 1 0.13 0.0 gb vgf bias_en vss
+    Mpd n 1 0.13 3.6 vss iref bias_off vss
+    Mcv n 1 0.13 7.2 vss vcas bias_off vss
     Mho p 1 0.13 10.8 vdd gco osc_en vdd
-    Mhd p 1 0.13 14.4 vdd gcd gco vdd
-    Mgd n 2 0.13 18.0 gcd vcas gco vss
+    Mhd p 1 0.26 14.4 vdd gcd gco vdd
+    Mgd n 2 0.13 18.0 vcas gcd gco vss
+    Mrc p 2 0.13 21.6 xr vg vbr vdd
+    Mbd p 0.5 1 25.2 vdd vbr vbr vdd
 }
 set ybase 4.0
-set ygate [expr {$ybase + 1.41}]
+set yport 0.6
 foreach {name kind w l x source drain control bulk} $small {
-    set height [expr {$w + 3.07}]
-    set yc [expr {$ybase + $height / 2}]
-    place $name sg13g2::sg13_lv_${kind}mos $x $yc 0 w $w l $l nf 1 guard 1 topc 0 botc 1 \
-        viasrc 100 viadrn 100 viagate 100 set_y_to_guard 0.8
-    set d [expr {$l / 2 + 0.19}]
-    tap $source [expr {$x - $d}] $yc
-    tap $drain [expr {$x + $d}] $yc
-    tapdown $control $x $ygate
+    mos_on $name $kind $w $l 1 $x $ybase viagate 100
+    up $name 0 $source mid
+    up $name 1 $drain mid
     # the bulk ring is tied at its top left corner
-    set ring [expr {$yc + $height / 2 - 0.46}]
-    via via1 [expr {$x - 0.9}] $ring
-    tap $bulk [expr {$x - 0.9}] $ring
-}
-
-# tall devices beside the resistor stack
-set yc [expr {$ybase + 8.035}]
-place Mnc sg13g2::sg13_lv_nmos -53.0 $yc 0 w 13 l 1 nf 2 guard 1 topc 0 botc 1 \
-    conn_gates 1 viasrc 100 viadrn 100 viagate 0 set_y_to_guard 0.8
-# the gate bar is reached below itself, since a via on it would crowd the drain strips
-rect m1 -53.15 4.75 -52.85 5.4
-via via1 -53.0 4.9
-tapdown vcb -53.0 4.9
-via via2 -53.0 $ya(vg)
-drop vg -53.0
-foreach x {-54.38 -51.62} {via via2 $x 12.0}
-hwire m3 12.0 -55.65 -51.47
-via via1 -52.31 [expr {$yc + 7.575}]
-tap vss -52.31 [expr {$yc + 7.575}]
-foreach {name w x source drain} {Mgo 20 49.0 gco vcas Mbyp 16 53.5 vgf vg} {
-    set yc [expr {$ybase + ($w + 3.07) / 2}]
-    place $name sg13g2::sg13_lv_nmos $x $yc 0 w $w l 0.13 nf 1 guard 1 topc 0 botc 1 \
-        viasrc 100 viadrn 100 viagate 100 set_y_to_guard 0.8
-    foreach net [list $source $drain] side {-0.255 0.255} {
-        via via2 [expr {$x + $side}] $ya($net)
-        drop $net [expr {$x + $side}]
+    ring_tap $name $bulk mid
+    set xg [gate_x $name 0]
+    if {[lsearch {dac0 dac1 dac2 dac3 osc_en} $control] >= 0} {
+        vwire m2 $xg [gate_y $name] $yport
+        via via2 $xg $yport
+        lappend bars($control) $xg
+    } else {
+        stub low $control $xg [gate_y $name]
     }
-    set ring [expr {$yc + ($w + 3.07) / 2 - 0.46}]
-    via via1 [expr {$x - 0.9}] $ring
-    tap vss [expr {$x - 0.9}] $ring
 }
-tapdown osc_en 49.0 $ygate
-tapdown gco 53.5 $ygate
 
-# resistor stack
+# tall switches at the right edge
+foreach {name w x source drain control} {Mgo 20 49.0 gco vcas osc_en Mbyp 16 53.5 vgf vg gco} {
+    mos_on $name n $w 0.13 1 $x $ybase viagate 100
+    up $name 0 $source mid
+    up $name 1 $drain mid
+    ring_tap $name vss mid
+    set xg [gate_x $name 0]
+    if {$control eq "osc_en"} {
+        vwire m2 $xg [gate_y $name] $yport
+        via via2 $xg $yport
+        lappend bars($control) $xg
+    } else {
+        stub low $control $xg [gate_y $name]
+    }
+}
 
-# Rbn and Rf run as serpentines of 90 um segments, joined on Metal2 at alternate ends; Rs sits on top.
-set yres 21.5
-set rows {}
-for {set k 1} {$k <= 10} {incr k} {lappend rows Rbn$k}
-for {set k 1} {$k <= 5} {incr k} {lappend rows Rf$k}
-set head 45.24
-set r 0
-foreach name $rows {
+# tracks of the small devices: gates below, sources and drains above
+stub low bias_en -15.8 $yport
+via via2 -15.8 $yport
+lappend bars(bias_en) -15.8
+joins low {bias_off gco vbr}
+set low_end [route low 3.6 -0.6]
+if {$low_end < 1.5} {error "the tracks below the small devices reach $low_end"}
+joins mid {g3 g2 g1 g0 gb vgf vg bias_off iref vcas gco gcd xr vbr vdd vss}
+set mid_top [route mid 10.0 0.6]
+
+# amplifier, reference mirror and biases
+
+# Each NMOS has its own tie ring; sources on vss or vdd are tied to the ring. The iref mirror is one row of
+# 12 um by 3 um fingers: Mnb, the pin diode Mni, the mirror Mnm and the tail Mit.
+set ygates [expr {$mid_top + 0.6 + 3 * 0.6}]
+set yblock [expr {$ygates + 0.7}]
+set gap 1.0
+set x -58.5
+foreach {name kind w l nf space options} {
+    Mref_mirror n 12 3 6 1.0 {conn_gates 1 viagate 0}
+    Mkb n 12 3 1 1.0 {conn_gates 1 viagate 0}
+    Mkd n 6 0.5 1 1.0 {conn_gates 0 viagate 100}
+    Mnk n 6 0.5 2 1.0 {conn_gates 1 viagate 0}
+    Mpair n 2 0.5 2 1.5 {conn_gates 0 viagate 100}
+    Mload_a p 10 2 4 1.5 {conn_gates 1 viagate 0}
+    Mout_n n 12 2 4 1.5 {conn_gates 1 viagate 0}
+    Mload_b p 10 2 4 0 {conn_gates 1 viagate 0}
+} {
+    set half [expr {$nf * ($l + 0.38) / 2.0 + 0.97}]
+    mos_on $name $kind $w $l $nf [expr {$x + $half}] $yblock {*}$options
+    set x [expr {$x + 2 * $half + $space}]
+}
+
+# Mnb, Mni, Mni, Mnm, Mnm, Mit
+foreach j {1 3 5} {tie Mref_mirror $j}
+up Mref_mirror 0 vbr top
+up Mref_mirror 2 iref top
+up Mref_mirror 4 nm top
+up Mref_mirror 6 tail top
+diode Mref_mirror 2
+gate_down Mref_mirror 0 iref gates
+ring_tap Mref_mirror vss top
+
+# Mkb, a diode of one finger of the mirror
+tie Mkb 1
+up Mkb 0 kb top
+diode Mkb 0
+ring_tap Mkb vss top
+
+# Mkd, a diode of one finger of Mnk, on Mkb
+up Mkd 0 kb top
+up Mkd 1 vbk top
+diode Mkd 1
+stub gates vbk [gate_x Mkd 0] [gate_y Mkd]
+ring_tap Mkd vss top
+
+# Mnk, drain vg between its two sources on nm
+up Mnk 0 nm top
+up Mnk 1 vg top
+up Mnk 2 nm top
+gate_down Mnk 0 vbk gates
+ring_tap Mnk vss top
+
+# input pair on x and xr, with the tail between
+up Mpair 0 oa top
+up Mpair 1 tail top
+up Mpair 2 ob top
+stub gates x [gate_x Mpair 0] [gate_y Mpair]
+stub gates xr [gate_x Mpair 1] [gate_y Mpair]
+ring_tap Mpair vss top
+
+# Mla, Mma, Mma, Mka on the gate oa
+foreach j {1 3} {tie Mload_a $j}
+up Mload_a 0 oa top
+up Mload_a 2 na top
+up Mload_a 4 vbk top
+diode Mload_a 0
+ring_tap Mload_a vdd top
+
+# Mon, Mnd, Mnd, Mon on the gate na
+foreach j {1 3} {tie Mout_n $j}
+up Mout_n 0 vcas top
+up Mout_n 2 na top
+up Mout_n 4 vcas top
+diode Mout_n 2
+ring_tap Mout_n vss top
+
+# Mlb, Mop, Mop, Mkc on the gate ob
+foreach j {1 3} {tie Mload_b $j}
+up Mload_b 0 ob top
+up Mload_b 2 vcas top
+up Mload_b 4 vbk top
+diode Mload_b 0
+ring_tap Mload_b vdd top
+
+joins gates {iref x xr}
+set gates_end [route gates $ygates -0.6]
+if {$gates_end <= $mid_top + 0.3} {error "the gate tracks at $gates_end meet the device tracks at $mid_top"}
+set block_top [expr {$yblock + 15.07}]
+joins top {vbr iref vg vcas vss vdd}
+set top_end [route top [expr {$block_top + 0.7}] 0.6]
+if {$top_end > [lindex $buses end] - 0.6} {error "the block's tracks reach $top_end, into the row's gate buses"}
+puts "bias_dac: tracks low to $low_end, mid to $mid_top, gates from $gates_end, block $yblock to $block_top, top to $top_end"
+
+# filter resistor
+
+# Rf runs as ten 45 um segments above the row, joined on Metal2 at alternate ends, with both ends on the right.
+set yres 54.0
+set xres -35.0
+set head 22.74
+for {set r 0} {$r < 10} {incr r} {
     set y [expr {$yres + 1.2 * $r}]
-    place $name sg13g2::rppd 0 $y 90 w 0.5 l 90 bar 0 guard 0
-    set first [expr {$name eq "Rbn1" || $name eq "Rf1"}]
-    if {!$first} {
-        set side [expr {$r % 2 == 1 ? $head : -$head}]
-        vwire m2 $side [expr {$y - 1.2}] $y
+    place Rf[expr {$r + 1}] sg13g2::rppd $xres $y 90 w 0.5 l 45 bar 0 guard 0
+    if {$r > 0} {
+        vwire m2 [expr {$xres + ($r % 2 ? -$head : $head)}] [expr {$y - 1.2}] $y
     }
-    incr r
 }
-set yrs [expr {$yres + 1.2 * 15}]
-place Rs sg13g2::rppd 7.0 $yrs 90 w 0.5 l 11 bar 0 guard 0
 
-# ends of the chains, each brought to its net on Metal3
-proc chainend {net x y xto} {
+# ends of the chain, each brought to its net's column on Metal3
+proc chain_end {net x y} {
+    global column
     rect m2 [expr {$x - 0.18}] [expr {$y - 0.3}] [expr {$x + 0.18}] [expr {$y + 0.3}]
     via via2 $x $y
-    hwire m3 $y $x $xto
-}
-chainend bias_en -$head $yres $column(bias_en)
-land bias_en $yres
-chainend vcb -$head [expr {$yres + 1.2 * 9}] $column(vcb)
-land vcb [expr {$yres + 1.2 * 9}]
-chainend vg -$head [expr {$yres + 1.2 * 10}] $column(vg)
-land vg [expr {$yres + 1.2 * 10}]
-chainend vgf $head [expr {$yres + 1.2 * 14}] $column(vgf)
-land vgf [expr {$yres + 1.2 * 14}]
-chainend vcb 1.26 $yrs $column(vcb)
-land vcb $yrs
-chainend vr 12.74 $yrs $column(vr)
-land vr $yrs
-
-# tracks and port bars of the lower band, each reaching its column
-foreach {net y} $above {
-    if {[info exists column($net)]} {drop $net $column($net); land $net $y}
-}
-tracks m3 $above
-foreach {net y} $below {
-    drop $net $column($net) below
+    hwire m3 $y $x $column($net)
     land $net $y
 }
-tracks m3 $below below
-land iref 12.0
-lappend bars(iref) $column(iref)
-lappend bars(bias_en) $column(bias_en)
-land iref $yport
-land bias_en $yport
+chain_end vg [expr {$xres + $head}] $yres
+chain_end vgf [expr {$xres + $head}] [expr {$yres + 1.2 * 9}]
 
 # capacitors, vdd on the top plates
 
@@ -369,41 +591,45 @@ foreach {name x net} {Mcd 30.0 gcd Mco 46.0 gco} {
     stack {via1 via2 via3} [expr {$x - 4.5}] [expr {$ycas - 4.0}] [expr {$x - 2.9}] [expr {$ycas + 4.0}]
     lappend landings($net) $ycas
 }
-# n-well rings to the row's vdd bus, clear of the row's own stubs
-foreach x {24.64 33.44 42.24 50.16} {
+# n-well rings to the vdd bus, clear of the row's own stubs
+foreach x {34.2 35.4 42.24 50.16} {
     via via1 $x [expr {$ycas - 14.37}]
     vwire m2 $x [expr {$ycas - 14.37}] $yvdd
     via via2 $x $yvdd
 }
+hwire m3 $yvdd $row_edge 50.4 0.8
+hwire m3 $yx $row_edge 48.3 1.2
 
-# dummy NMOS turned on its side; sources to the vss column, drains and gate to dd
+# dummy NMOS turned on its side in five 40 um fingers; sources to the vss column, drains and gate to dd
 set xdd -31.0
 set ydd 72.0
-place Mdd sg13g2::sg13_lv_nmos $xdd $ydd 90 w 40 l 0.13 nf 4 guard 1 gate_ring 1 conn_gates 1 \
+place Mdd sg13g2::sg13_lv_nmos $xdd $ydd 90 w 40 l 0.13 nf 5 guard 1 gate_ring 1 conn_gates 1 \
     viasrc 100 viadrn 100 viagate 0 metal_spacing 0.24 set_x_to_guard 3.0 set_y_to_guard 4.0
 foreach k {0 2 4} {
-    hwire m2 [expr {$ydd + ($k - 2) * 0.51}] [expr {$xdd + 19.9}] [expr {$column(vss) + 0.1}] 0.2
+    hwire m2 [expr {$ydd + ($k - 2.5) * 0.51}] [expr {$xdd + 19.9}] [expr {$column(vss) + 0.1}] 0.2
 }
-vwire m2 $column(vss) [expr {$ydd - 1.12}] [expr {$ydd + 1.12}]
-via via2 $column(vss) $ydd
-rect m3 [expr {$column(vss) - 0.15}] [expr {$ydd - 0.3}] [expr {$column(vss) + 0.15}] [expr {$ydd + 0.3}]
-land vss $ydd
-hwire m2 $ydd $column(vss) [expr {$xdd + 24.6}] 0.2
-via via1 [expr {$xdd + 24.37}] $ydd
+vwire m2 $column(vss) [expr {$ydd - 1.375}] [expr {$ydd + 0.865}]
+set ysource [expr {$ydd - 0.255}]
+via via2 $column(vss) $ysource
+rect m3 [expr {$column(vss) - 0.15}] [expr {$ysource - 0.3}] [expr {$column(vss) + 0.15}] [expr {$ysource + 0.3}]
+land vss $ysource
+hwire m2 $ysource $column(vss) [expr {$xdd + 24.6}] 0.2
+via via1 [expr {$xdd + 24.37}] $ysource
 # a substrate tie beyond the dummy's source end, on the ring's Metal1
 rect psubdiff [expr {$xdd + 25.0}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
 rect psubdiffcont [expr {$xdd + 25.07}] [expr {$ydd - 1.13}] [expr {$xdd + 26.13}] [expr {$ydd + 1.13}]
 rect m1 [expr {$xdd + 23.9}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
 set xleft [expr {$xdd - 21.3}]
-foreach k {1 3} {
-    set y [expr {$ydd + ($k - 2) * 0.51}]
+foreach k {1 3 5} {
+    set y [expr {$ydd + ($k - 2.5) * 0.51}]
     hwire m2 $y [expr {$xdd - 19.9}] [expr {$xleft - 0.1}] 0.2
     via via1 [expr {$xdd - 20.6}] $y
 }
-rect m1 [expr {$xdd - 20.75}] [expr {$ydd - 0.8}] [expr {$xdd - 20.14}] [expr {$ydd + 0.8}]
-vwire m2 $xleft [expr {$ydd - 0.61}] [expr {$ydd + 0.61}]
-via via2 $xleft $ydd
-rect m3 [expr {$xleft - 0.15}] [expr {$ydd - 0.15}] [expr {$xleft + 0.15}] [expr {$ydrain + 1.15}]
+rect m1 [expr {$xdd - 20.75}] [expr {$ydd - 1.0}] [expr {$xdd - 20.14}] [expr {$ydd + 1.5}]
+vwire m2 $xleft [expr {$ydd - 0.865}] [expr {$ydd + 1.375}]
+set ydummy [expr {$ydd + 0.255}]
+via via2 $xleft $ydummy
+rect m3 [expr {$xleft - 0.15}] [expr {$ydummy - 0.15}] [expr {$xleft + 0.15}] [expr {$ydrain + 1.15}]
 hwire m3 [expr {$ydrain + 1.0}] [expr {$xleft - 0.15}] 32.15
 hwire m3 $ydrain 27.5 32.5
 rect m3 31.85 [expr {$ydrain - 0.15}] 32.15 [expr {$ydrain + 1.15}]
@@ -420,13 +646,20 @@ pin vss m7 -11.0 [expr {$top - 6.0}] 11.0 $top
 
 # columns and ports
 
+land iref $yport
 foreach net [array names landings] {
     set ys [lsort -real $landings($net)]
     vwire m4 $column($net) [lindex $ys 0] [lindex $ys end]
 }
-foreach {net name} {dac3 dac[3] dac2 dac[2] dac1 dac[1] dac0 dac[0] bias_en bias_en osc_en osc_en iref iref} {
-    set xs [lsort -real $bars($net)]
-    pin $name m3 [expr {[lindex $xs 0] - 0.6}] 0.0 [expr {[lindex $xs end] + 0.6}] 1.2
+lappend bars(iref) $column(iref)
+foreach {net name x0 x1} {
+    iref iref -56.1 -54.9 dac3 dac[3] -43.8 -39.0 dac2 dac[2] -36.6 -31.8 dac1 dac[1] -29.4 -24.6
+    dac0 dac[0] -22.2 -17.4 bias_en bias_en -16.4 -10.2 osc_en osc_en 10.2 49.6
+} {
+    foreach x $bars($net) {
+        if {$x - 0.15 < $x0 || $x + 0.15 > $x1} {error "the stub of $net at $x lies outside its port"}
+    }
+    pin $name m3 $x0 0.0 $x1 1.2
 }
 pin vdd m6 -30.0 0.0 30.0 2.5
 
