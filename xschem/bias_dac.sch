@@ -83,7 +83,7 @@ C {lab_pin.sym} 320 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 320 330 0 1 {name=l42 lab=vbr}
 C {lab_pin.sym} 280 300 0 0 {name=l43 lab=vbr}
 C {lab_pin.sym} 320 300 0 1 {name=l44 lab=vdd}
-T {10 uA into a narrow diode: vbr puts 0.26 V (ss_cold) to 0.41 V (ff hot)
+T {10 uA into a narrow diode: with Mrc, vbr puts 0.25 V (ss_cold) to 0.41 V (ff hot)
 across the reference, 30 mV or more above its saturation voltage} 100 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=Mka l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l45 lab=vdd}
@@ -125,7 +125,8 @@ C {lab_pin.sym} 520 570 0 1 {name=l69 lab=tail}
 C {lab_pin.sym} 520 630 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 480 600 0 0 {name=l71 lab=iref}
 C {lab_pin.sym} 520 600 0 1 {name=l72 lab=vss}
-T {10 uA tail, half of Mni} 100 650 0 0 0.2 0.2 {}
+T {10 uA tail, half of Mni; small inputs, since
+capacitance on x raises the drain noise} 100 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=Mla l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 570 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 720 630 0 1 {name=l74 lab=oa}
@@ -146,7 +147,8 @@ C {lab_pin.sym} 1320 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1320 630 0 1 {name=l86 lab=vcas}
 C {lab_pin.sym} 1280 600 0 0 {name=l87 lab=ob}
 C {lab_pin.sym} 1320 600 0 1 {name=l88 lab=vdd}
-T {long loads for output resistance; both outputs 1:1} 700 650 0 0 0.2 0.2 {}
+T {long loads for output resistance; the outputs carry twice
+the load current, to pull vcas back after the hand-over} 700 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=Mnd l=2u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 1 {name=l89 lab=na}
 C {lab_pin.sym} 1520 630 0 1 {name=l90 lab=vss}
@@ -252,6 +254,8 @@ C {lab_pin.sym} 2920 1170 0 1 {name=l149 lab=gb}
 C {lab_pin.sym} 2920 1230 0 1 {name=l150 lab=vgf}
 C {lab_pin.sym} 2880 1200 0 0 {name=l151 lab=bias_en}
 C {lab_pin.sym} 2920 1200 0 1 {name=l152 lab=vss}
+T {the base's own switch on bias_en: a unit gate
+behind a switch puts less noise into the drain} 2700 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=M0 l=0.5u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 320 1230 0 1 {name=l154 lab=x}
@@ -319,7 +323,7 @@ C {lab_pin.sym} 3080 1200 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 3120 1200 0 1 {name=l204 lab=vdd}
 T {dummy beside the reference, which shares its drain;
 its far side is x for an even base and vdd for an odd one.
-The shorted dummies at the row's ends are not listed.} 3100 1240 0 0 0.2 0.2 {}
+The shorted dummies at the row's ends are not listed.} 3100 1320 0 0 0.2 0.2 {}
 T {The source gates have no decoupling, because a stiff gate raises the drain noise at 2.4 GHz.} 100 1330 0 0 0.2 0.2 {}
 T {steering} 100 1420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 1540 0 0 {name=Mco l=0.13u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -333,8 +337,7 @@ C {lab_pin.sym} 320 1570 0 1 {name=l210 lab=dd}
 C {lab_pin.sym} 280 1540 0 0 {name=l211 lab=gcd}
 C {lab_pin.sym} 320 1540 0 1 {name=l212 lab=vdd}
 T {20 um fingers keep the pair at 16 devices. L = 0.13 um needs little headroom and puts little
-gate capacitance on x. The wells sit on x, which lowers the gate-source voltage by about 45 mV
-and leaves vcas 0.12 V at ss_cold, where the amplifier's output can still sink.} 100 1600 0 0 0.2 0.2 {}
+gate capacitance on x. The wells stay on vdd, since a well on x adds its capacitance there.} 100 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1540 0 0 {name=Mdd l=0.13u w=200u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1510 0 1 {name=l213 lab=dd}
 C {lab_pin.sym} 520 1570 0 1 {name=l214 lab=vss}
@@ -363,4 +366,5 @@ C {lab_pin.sym} 1420 1570 0 1 {name=l230 lab=gcd}
 C {lab_pin.sym} 1380 1540 0 0 {name=l231 lab=gco}
 C {lab_pin.sym} 1420 1540 0 1 {name=l232 lab=vdd}
 T {Mgo is wide because its resistance adds thermal noise
-on the cascode gate.} 830 1600 0 0 0.2 0.2 {}
+on the cascode gate. Mhd is narrow and long, because
+Mcd's gate capacitance sets that node at 2.4 GHz.} 830 1600 0 0 0.2 0.2 {}
