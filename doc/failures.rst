@@ -127,6 +127,41 @@ Capacitor on the cascodes' common source raised the noise
 DAC noise share out of reach
    Third attempt, which was kept. The sources got more of the headroom: the unit went from 4 um to 3 um at 20 uA (a third more current density), and the steering pair from 0.2 um to 0.13 um long, which needs less saturation voltage and puts less gate capacitance on x. At tt the sources' gm fell from 8.4 to 7.4 mS and their saturation voltage rose from 0.234 to 0.260 V. The shorter cascode's noise at the drain fell from 7.2e-23 to 3.3e-23 A2/Hz, while more of the sources' noise passes (1.15e-22 to 1.27e-22), so the DAC's total fell from 1.87e-22 to 1.66e-22. At ss_cold the sources have 0.267 V (43 mV above saturation) and the cascode 0.245 V (84 mV above). core_noise gives 1.330 dB at tt, 1.323 dB at ss_hot, 1.318 dB at ss_cold and 1.362 dB at ff_cold (schematic). The cost is the iref pin: the denser reference lowers vg at ss_cold, where the clamp can only hold the pin at 0.36 V against the sink's 0.43 V diode voltage, so the sink gives 19.1 uA and code 8 1111.9 uA, 0.9 % above the ib_nominal floor. The row stays unmet. To reach 1 dB the DAC may add about 1.15e-22 A2/Hz at tt, beside M1's own 2.3e-22 and the bank's and buffer's 1.8e-23. With gamma near 1.2 for these devices at 2.4 GHz, the device that the drain sees would need a gm of at most 5.8 mS at 1.16 mA (5/V of gm/Id, a saturation voltage near 0.4 V), and the two PMOS of the stack have 0.51 V between them at ss_cold before the drain swing of about 0.17 V.
 
+The entries below belong to the redesign in which iref flows into the pin and an error amplifier holds the units' drain. Unless an entry names a bench, its figures come from trial runs of the schematic DAC with the bench's source and the core at code 8.
+
+Mirrors of the turned-round reference moved with their drain
+   An NMOS of 8 um by 1 um moved its current by 5 % per 100 mV of drain voltage, and even 10 um long devices moved by 1.5 %. The on-chip mirror Mnm has its drain on the reference's gate line vg, 0.39 V at the slow corners and 0.74 V at ff, 85 C, 1.32 V, against a pin at 0.24 to 0.36 V, so a plain mirror was 4 % high at the fast, hot, high-supply crossing. Mnm got a cascode Mnk whose gate sits at the pin voltage plus Mnk's gate-source voltage, from a diode stack of one finger of each device (Mkb, Mkd). At the slow corners vg lies near the pin and Mnk passes it as a switch. The reference now lies within -1.6 % and +1.5 % of 20 uA over the corners and crossings.
+
+The bench's source was off by 2 % at the fast, hot corner
+   With a plain NMOS mirror and a 16 um by 4 um PMOS mirror, the source's output into a matched diode was 1.7 mV above the reference diode at ff, 85 C, 1.32 V, about 2 %. Both of the source's mirrors are now cascoded, the PMOS one with a wide-swing bias, which keeps it within 0.3 mV (0.3 %) of the reference device everywhere.
+
+Quarter-size bias device
+   A bias stack of an 8 um Mkb at 5 uA against the pin's 16 um fingers at 10 uA each put vbk 35 to 60 mV high, because the narrower finger has a higher threshold. Mkb and Mkd are single fingers of the same width and length as the devices they copy, at 10 uA.
+
+Reference never started
+   The first cascode bias for Mnk took its current from a PMOS on the filtered gate line, which stays at vdd until the reference conducts, while the reference cannot conduct without that bias. No corner started (bias, transient of the DAC alone). The stack is fed by copies of both amplifier loads, whose sum is the tail current from the pin's mirror.
+
+Narrow diode could not feed a mirror
+   Feeding the same stack from a copy of Mbd, the narrow diode of the wide-swing bias, failed at ss_hot: Mbd needs 0.98 V of gate-source voltage there, so its copy entered triode and vbk fell by 90 mV.
+
+Amplifier offset from unequal mirrors
+   A load mirror of 2:1 into an output mirror of 1:1 left x 23 to 42 mV below xr. Both output mirrors now have the same ratio.
+
+Loop gain lost where vcas is lowest
+   At ss_hot and ss_cold vcas sits at 77 to 84 mV, where the amplifier's output NMOS (Mon) leaves saturation, so the loop gain falls to about 3 and x sits 12 to 19 mV above xr. The units then carry about 1 % less than the reference. Wider, longer and shorter output devices moved this by under 3 mV. A resistor between the amplifier and vcas, with a current sink at vcas to lift the amplifier's output, made the amplifier supply that sink through its output and left x 60 to 90 mV below xr. A source follower in its place adds a second pole near 10 MHz, which needs about 3 pF at the amplifier's output. The offset was kept, and bias prints it as loop_error_mv.
+
+Steering wells on x raised the noise
+   With the steering pair's wells on x, vcas has 45 mV more room at ss_cold and the loop keeps more gain, but the wells add their capacitance to x. 0.15 pF at x raised the DAC's share of the drain noise from 1.26 to 1.40 dB (core_noise, tt, schematic with that capacitor added). The wells stay on vdd.
+
+Noise share grew with the wider core
+   With M1 at 200 um and 1.0 mA, the first version of this DAC gave 1.39 dB at tt against 1.27 dB for the previous DAC into the same core (core_noise, schematic), because M1's own noise fell with the current. A .noise breakdown showed each base unit putting 2.5e-24 A2/Hz into the drain, against 2.1e-24 for a unit of a bit, whose gate sits behind its switch. The base units got a switch pair of their own (Msb, Mub on bias_en), which brought tt to 1.26 dB.
+
+Wider gate pull-up raised the noise
+   Widening Mhd, which pulls Mcd's gate to vdd while the core runs, from 1 um to 4 um doubled its share of the drain noise (4.5e-24 to 9.8e-24 A2/Hz at tt), because the gate node's impedance at 2.4 GHz is set by Mcd's gate capacitance, so more channel conductance means more noise voltage. Mhd is 1 um by 0.26 um.
+
+Hand-over kick on vcas
+   When osc_en rises, the charge of Mco's gate lifts vcas by 57 mV, and an amplifier output of 5 uA took about 100 ns to pull it back, so the core current 10 to 30 ns after the move was 2.8 % low at ss_cold (bias). Output mirrors of 2:1 double the pull, and the step is -1.1 % there.
+
 Bias DAC layout
 ---------------
 
@@ -141,6 +176,18 @@ Resistors missing from the extraction
 
 Two landings on one bus
    The row's drains and the cascodes' sources met the x bus at the same height, 0.08 um apart (M2.b). They land 0.8 um apart across the 1.2 um bus.
+
+Stubs short of the generator's strips
+   On 1 um devices the generator's Metal2 strip ends about 0.1 um below the diffusion's top, so stubs that started there left notches (57 of M2.b) and left the small devices open in LVS. Stubs start at the device's centre.
+
+Ring taps on a drain
+   Ring taps 0.9 um inside a device's edge landed on the first drain strip of the mirror row and of the amplifier's loads, which shorted vdd to vss in LVS. Taps sit on the ring's corner.
+
+Half-size via pads
+   Pads of 0.29 um beside the 0.3 um vias left 5 nm notches (M2.b). Every pad matches its via.
+
+Gate via of a 0.5 um device
+   A 0.5 um Mhd put the generator's gate via 0.1 um from its strips (M2.b), as on the first layout. Mhd is 1 um by 0.26 um, the same conductance.
 
 LO buffer
 ---------
