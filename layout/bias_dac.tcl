@@ -94,10 +94,6 @@ proc sd_top {name} {
     global dev
     expr {$dev($name,y) + $dev($name,w) / 2.0 + 0.065}
 }
-proc sd_bottom {name} {
-    global dev
-    expr {$dev($name,y) - $dev($name,w) / 2.0 + 0.125}
-}
 proc gate_y {name} {
     global dev
     expr {$dev($name,y) - $dev($name,w) / 2.0 - 0.125}
@@ -105,18 +101,6 @@ proc gate_y {name} {
 proc ring_top {name} {
     global dev
     expr {$dev($name,y) + $dev($name,height) / 2.0 - 0.46}
-}
-proc ring_bottom {name} {
-    global dev
-    expr {$dev($name,y) - $dev($name,height) / 2.0 + 0.46}
-}
-proc bottom {name} {
-    global dev
-    expr {$dev($name,y) - $dev($name,height) / 2.0}
-}
-proc top {name} {
-    global dev
-    expr {$dev($name,y) + $dev($name,height) / 2.0}
 }
 
 # tie a source to the device's own ring
@@ -154,14 +138,9 @@ proc diode {name j} {
 # A stub on Metal2 runs from a device to its net's Metal3 track in a band; the tracks are assigned once
 # every stub is known, packing nets whose stubs do not overlap onto one track. Metal4 columns carry a net
 # between bands.
-array set band {}
 proc stub {bandname net x y} {
     global stubs
     lappend stubs($bandname) [list $net $x $y]
-}
-proc drop {bandname net x} {
-    global stubs
-    lappend stubs($bandname) [list $net $x ""]
 }
 proc up {name j net bandname} {
     global dev
@@ -184,11 +163,9 @@ proc route {bandname y0 step} {
         lassign $item net x y
         lappend xs($net) $x
     }
-    if {[info exists column]} {
-        foreach net [array names xs] {
-            if {[info exists column($net)] && [lsearch -exact $track(columns,$bandname) $net] >= 0} {
-                lappend xs($net) $column($net)
-            }
+    foreach net [array names xs] {
+        if {[info exists column($net)] && [lsearch -exact $track(columns,$bandname) $net] >= 0} {
+            lappend xs($net) $column($net)
         }
     }
     set spans {}
@@ -209,10 +186,8 @@ proc route {bandname y0 step} {
     foreach item $stubs($bandname) {
         lassign $item net x y
         set yt $track($bandname,$net)
-        if {$y ne ""} {
-            vwire m2 $x $y $yt
-            via via2 $x $yt
-        }
+        vwire m2 $x $y $yt
+        via via2 $x $yt
     }
     foreach net [array names xs] {
         if {[info exists column($net)] && [lsearch -exact $track(columns,$bandname) $net] >= 0} {
@@ -223,10 +198,10 @@ proc route {bandname y0 step} {
     return [expr {$y0 + ([llength $ends] - 1) * $step}]
 }
 
-# Metal4 columns, each landing on the tracks of the bands it joins
+# Metal4 columns, each landing on the tracks of the bands it joins; xr's stands on the reference's drain
 array set column {
     iref -55.5 vbr -53.0 g3 -41.4 g2 -34.2 g1 -27.0 g0 -19.8 vcas -4.0 gb -1.8
-    vss -8.5 bias_off -6.0 vg -13.0 x 1.4 xr 3.0 vdd 24.0 vgf 20.5 gcd 26.3 gco 42.3
+    vss -8.5 bias_off -6.0 vg -13.0 x 1.4 vdd 24.0 vgf 20.5 gcd 26.3 gco 42.3
 }
 proc joins {bandname nets} {
     global track
@@ -293,11 +268,10 @@ foreach finger $fingers {
     lappend nets $next
 }
 if {[lindex $nets end] ne "vdd"} {error "the row ends on [lindex $nets end], not vdd"}
-set column(xr) [expr {([lsearch $nets xr] - [llength $fingers] / 2.0) * 0.88}]
-
 set yrow 47.0
 set pitch 0.88
 set nf [llength $fingers]
+set column(xr) [expr {([lsearch $nets xr] - $nf / 2.0) * $pitch}]
 place row sg13g2::sg13_lv_pmos 0 $yrow 0 w 3 l 0.5 nf $nf guard 1 conn_gates 0 \
     topc 0 botc 1 viasrc 100 viadrn 100 viagate 100 set_y_to_guard 0.8
 proc diffusion {j} {global pitch nf; expr {($j - $nf / 2.0) * $pitch}}
@@ -434,7 +408,6 @@ set mid_top [route mid 10.0 0.6]
 # 12 um by 3 um fingers: Mnb, the pin diode Mni, the mirror Mnm and the tail Mit.
 set ygates [expr {$mid_top + 0.6 + 3 * 0.6}]
 set yblock [expr {$ygates + 0.7}]
-set gap 1.0
 set x -58.5
 foreach {name kind w l nf space options} {
     Mref_mirror n 12 3 6 1.0 {conn_gates 1 viagate 0}
