@@ -148,19 +148,19 @@ Amplifier offset from unequal mirrors
    A load mirror of 2:1 into an output mirror of 1:1 left x 23 to 42 mV below xr. Both output mirrors now have the same ratio.
 
 Loop gain lost where vcas is lowest
-   At ss_hot and ss_cold vcas sits at 77 to 84 mV, where the amplifier's output NMOS (Mon) leaves saturation, so the loop gain falls to about 3 and x sits 12 to 19 mV above xr. The units then carry about 1 % less than the reference. Wider, longer and shorter output devices moved this by under 3 mV. A resistor between the amplifier and vcas, with a current sink at vcas to lift the amplifier's output, made the amplifier supply that sink through its output and left x 60 to 90 mV below xr. A source follower in its place adds a second pole near 10 MHz, which needs about 3 pF at the amplifier's output. The offset was kept, and bias prints it as loop_error_mv.
+   At ss_hot and ss_cold vcas sits at 77 to 84 mV, where the amplifier's output NMOS (Mon) leaves saturation, so the loop gain falls to about 3 and x sits 12 to 20 mV above xr. The units then carry about 1 % less than the reference. Wider, longer and shorter output devices moved this by under 3 mV. A resistor between the amplifier and vcas, with a current sink at vcas to lift the amplifier's output, made the amplifier supply that sink through its output and left x 60 to 90 mV below xr. A source follower in its place adds a second pole near 10 MHz, which needs about 3 pF at the amplifier's output. The offset was kept, and bias prints it as loop_error_mv.
 
 Steering wells on x raised the noise
    With the steering pair's wells on x, vcas has 45 mV more room at ss_cold and the loop keeps more gain, but the wells add their capacitance to x. 0.15 pF at x raised the DAC's share of the drain noise from 1.26 to 1.40 dB (core_noise, tt, schematic with that capacitor added). The wells stay on vdd.
 
 Noise share grew with the wider core
-   With M1 at 200 um and 1.0 mA, the first version of this DAC gave 1.39 dB at tt against 1.27 dB for the previous DAC into the same core (core_noise, schematic), because M1's own noise fell with the current. A .noise breakdown showed each base unit putting 2.5e-24 A2/Hz into the drain, against 2.1e-24 for a unit of a bit, whose gate sits behind its switch. The base units got a switch pair of their own (Msb, Mub on bias_en), which brought tt to 1.26 dB.
+   With M1 at 200 um and 1.0 mA, the first version of this DAC gave 1.39 dB at tt against 1.27 dB for the previous DAC into the same core (core_noise, schematic), because M1's own noise fell with the current. A .noise breakdown showed each base unit putting 2.5e-24 A2/Hz into the drain, against 2.1e-24 for a unit of a bit, whose gate sits behind its switch. The base units got a switch pair of their own (Msb, Mub on bias_en), which brought tt to 1.27 dB.
 
 Wider gate pull-up raised the noise
    Widening Mhd, which pulls Mcd's gate to vdd while the core runs, from 1 um to 4 um doubled its share of the drain noise (4.5e-24 to 9.8e-24 A2/Hz at tt), because the gate node's impedance at 2.4 GHz is set by Mcd's gate capacitance, so more channel conductance means more noise voltage. Mhd is 1 um by 0.26 um.
 
 Hand-over kick on vcas
-   When osc_en rises, the charge of Mco's gate lifts vcas by 57 mV, and an amplifier output of 5 uA took about 100 ns to pull it back, so the core current 10 to 30 ns after the move was 2.8 % low at ss_cold (bias). Output mirrors of 2:1 double the pull, and the step is -1.1 % there.
+   When osc_en rises, the charge of Mco's gate lifts vcas by 57 mV, and an amplifier output of 5 uA took about 100 ns to pull it back, so the core current 10 to 30 ns after the move was 2.8 % low at ss_cold (bias). Output mirrors of 2:1 double the pull, and the step is -1.2 % there (-1.5 % on the extracted DAC).
 
 Bias DAC layout
 ---------------
