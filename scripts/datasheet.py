@@ -76,7 +76,7 @@ Ports
      - coil terminals, the gate and the drain of M1
    * - iref
      - analog in
-     - 20 uA drawn out of the pin by the radio's bias block
+     - 20 uA sourced into the pin by the radio's bias block, which ends in an NMOS diode
    * - bias_en
      - digital in
      - powers the reference, filter and DAC, whose current flows into a dummy
@@ -85,7 +85,7 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 140 uA over a 40 uA base, nominal code 8 (1160 uA)
+     - core current in steps of 60 uA over a 520 uA base, nominal code 8 (1000 uA)
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step
@@ -108,7 +108,7 @@ Modes and sequence
    * - off
      - 0
      - 0
-     - gate line and cascode bias at vdd, iref branch open, leakage only
+     - gate line at vdd, cascode bias and iref pin held at vss, leakage only
    * - bias
      - 1
      - 0
