@@ -98,7 +98,7 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 60 uA over a 520 uA base, nominal code 8 (1000 uA)
+     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA)
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step
@@ -121,7 +121,7 @@ Modes and sequence
    * - off
      - 0
      - 0
-     - gate line and cascode bias at vdd, iref branch open, leakage only
+     - gate line at vdd, cascode bias and iref pin held at vss, leakage only
    * - bias
      - 1
      - 0
