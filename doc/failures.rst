@@ -82,6 +82,20 @@ Extraction moved the range down
 Wide-line spacing missed by the kit's deck
    Two 0.5 um Metal2 lines 0.22 um apart over 10 um passed drc, and so did two 2 um lines. The kit's M2.e flags a wide line beside a narrow one but not two wide lines (run_drc.py --table=metaln on a test cell). The project's layout_rules measures the wide-line spacing as the specification states it, and the kit's miss is listed in signoff/pending.
 
+Re-target to 150 mV
+-------------------
+
+These figures are from core_op on osc_core extracted with wire resistance, with the redrawn DAC.
+
+Gm margin short at 1000 uA
+   With M1 at 200 um and the DAC's base at 26 units (1000 uA at code 8), gm/Gmcrit was 1.345 at ss_hot against the 1.35 floor, because the DAC gives 2 % less at the slow corners (980 uA). The base went to 27 units (1020 uA), which gave 1.361 at ss_hot and 156.6 mV at tt (osc).
+
+Gm margin lost with the hot wires
+   At 200 um and 1020 uA, the crossing of ss_hot with every wire resistance of osc_core scaled by 1.32 gave gm/Gmcrit 1.331. M1 went to 220 um in 22 fingers (IC 0.85 at tt), which gives 1.393 at ss_hot, 1.362 at that crossing and an fT of 10.40 GHz at ss_hot against 9.6 GHz. The DAC's dummy followed, at 220 um in five 44 um fingers.
+
+C1 over-trimmed for the wider M1
+   C1 was cut from 16.97 to 16.74 um a side to make up for M1's larger gate capacitance, but the drain side then held 30 to 40 fF more than the gate side (1.1 to 1.7 %), so M1's extra capacitance on the gate was smaller than estimated. C1 went back to 16.84 um and C2 from 16.27 to 16.17 um, which keeps their sum and so the frequency range.
+
 Bias DAC
 --------
 

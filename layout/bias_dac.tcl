@@ -573,32 +573,35 @@ foreach x {34.2 35.4 42.24 50.16} {
 hwire m3 $yvdd $row_edge 50.4 0.8
 hwire m3 $yx $row_edge 48.3 1.2
 
-# dummy NMOS turned on its side in five 40 um fingers; sources to the vss column, drains and gate to dd
-set xdd -31.0
+# dummy NMOS turned on its side in five fingers of M1's width; sources to the vss column, drains and gate to dd
+# The right end stays at x = -11 beside the vss column, and the dummy grows to the left.
+set dd_finger 44.0
+set dd_half [expr {$dd_finger / 2.0}]
+set xdd [expr {-11.0 - $dd_half}]
 set ydd 72.0
-place Mdd sg13g2::sg13_lv_nmos $xdd $ydd 90 w 40 l 0.13 nf 5 guard 1 gate_ring 1 conn_gates 1 \
+place Mdd sg13g2::sg13_lv_nmos $xdd $ydd 90 w $dd_finger l 0.13 nf 5 guard 1 gate_ring 1 conn_gates 1 \
     viasrc 100 viadrn 100 viagate 0 metal_spacing 0.24 set_x_to_guard 3.0 set_y_to_guard 4.0
 foreach k {0 2 4} {
-    hwire m2 [expr {$ydd + ($k - 2.5) * 0.51}] [expr {$xdd + 19.9}] [expr {$column(vss) + 0.1}] 0.2
+    hwire m2 [expr {$ydd + ($k - 2.5) * 0.51}] [expr {$xdd + $dd_half - 0.1}] [expr {$column(vss) + 0.1}] 0.2
 }
 vwire m2 $column(vss) [expr {$ydd - 1.375}] [expr {$ydd + 0.865}]
 set ysource [expr {$ydd - 0.255}]
 via via2 $column(vss) $ysource
 rect m3 [expr {$column(vss) - 0.15}] [expr {$ysource - 0.3}] [expr {$column(vss) + 0.15}] [expr {$ysource + 0.3}]
 land vss $ysource
-hwire m2 $ysource $column(vss) [expr {$xdd + 24.6}] 0.2
-via via1 [expr {$xdd + 24.37}] $ysource
+hwire m2 $ysource $column(vss) [expr {$xdd + $dd_half + 4.6}] 0.2
+via via1 [expr {$xdd + $dd_half + 4.37}] $ysource
 # a substrate tie beyond the dummy's source end, on the ring's Metal1
-rect psubdiff [expr {$xdd + 25.0}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
-rect psubdiffcont [expr {$xdd + 25.07}] [expr {$ydd - 1.13}] [expr {$xdd + 26.13}] [expr {$ydd + 1.13}]
-rect m1 [expr {$xdd + 23.9}] [expr {$ydd - 1.2}] [expr {$xdd + 26.2}] [expr {$ydd + 1.2}]
-set xleft [expr {$xdd - 21.3}]
+rect psubdiff [expr {$xdd + $dd_half + 5.0}] [expr {$ydd - 1.2}] [expr {$xdd + $dd_half + 6.2}] [expr {$ydd + 1.2}]
+rect psubdiffcont [expr {$xdd + $dd_half + 5.07}] [expr {$ydd - 1.13}] [expr {$xdd + $dd_half + 6.13}] [expr {$ydd + 1.13}]
+rect m1 [expr {$xdd + $dd_half + 3.9}] [expr {$ydd - 1.2}] [expr {$xdd + $dd_half + 6.2}] [expr {$ydd + 1.2}]
+set xleft [expr {$xdd - $dd_half - 1.3}]
 foreach k {1 3 5} {
     set y [expr {$ydd + ($k - 2.5) * 0.51}]
-    hwire m2 $y [expr {$xdd - 19.9}] [expr {$xleft - 0.1}] 0.2
-    via via1 [expr {$xdd - 20.6}] $y
+    hwire m2 $y [expr {$xdd - $dd_half + 0.1}] [expr {$xleft - 0.1}] 0.2
+    via via1 [expr {$xdd - $dd_half - 0.6}] $y
 }
-rect m1 [expr {$xdd - 20.75}] [expr {$ydd - 1.0}] [expr {$xdd - 20.14}] [expr {$ydd + 1.5}]
+rect m1 [expr {$xdd - $dd_half - 0.75}] [expr {$ydd - 1.0}] [expr {$xdd - $dd_half - 0.14}] [expr {$ydd + 1.5}]
 vwire m2 $xleft [expr {$ydd - 0.865}] [expr {$ydd + 1.375}]
 set ydummy [expr {$ydd + 0.255}]
 via via2 $xleft $ydummy

@@ -5,8 +5,8 @@ load pierce_core
 units microns
 
 # MIM sizes, trimmed on the extracted oscillator core
-set c1_side 16.97
-set c2_side 16.27
+set c1_side 16.84
+set c2_side 16.17
 set c3_side 9.0
 
 proc rect {layer x0 y0 x1 y1} {
@@ -85,9 +85,9 @@ foreach {side sign} [list $c1_side -1 $c2_side 1] {
     }
 }
 
-# M1: 20 fingers of 10 um, gate ring contacted at both ends of every finger, in a substrate-tie ring
+# M1: 22 fingers of 10 um, gate ring contacted at both ends of every finger, in a substrate-tie ring
 set finger_pitch 0.51
-set fingers 20
+set fingers 22
 set half [expr {$fingers * $finger_pitch / 2.0}]
 set odd [expr {$half - $finger_pitch}]
 place m1 sg13g2::sg13_lv_nmos 0 0 w 10 l 0.13 nf $fingers guard 1 gate_ring 1 conn_gates 1 \

@@ -339,13 +339,13 @@ C {lab_pin.sym} 280 1540 0 0 {name=l211 lab=gcd}
 C {lab_pin.sym} 320 1540 0 1 {name=l212 lab=vdd}
 T {20 um fingers keep the pair at 16 devices. L = 0.13 um needs little headroom and puts little
 gate capacitance on x. The wells stay on vdd, since a well on x adds its capacitance there.} 100 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1540 0 0 {name=Mdd l=0.13u w=200u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1540 0 0 {name=Mdd l=0.13u w=220u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1510 0 1 {name=l213 lab=dd}
 C {lab_pin.sym} 520 1570 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 480 1540 0 0 {name=l215 lab=dd}
 C {lab_pin.sym} 520 1540 0 1 {name=l216 lab=vss}
 T {M1's width and current density;
-40 um fingers} 560 1500 0 0 0.2 0.2 {}
+44 um fingers} 560 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1540 0 0 {name=Mgo l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1510 0 1 {name=l217 lab=gco}
 C {lab_pin.sym} 820 1570 0 1 {name=l218 lab=vcas}
