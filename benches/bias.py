@@ -53,7 +53,9 @@ rosc osc_en_drive osc_en 1k
 * The powered-down operating point of the drawn DAC needs more iterations at ff_cold, where its floating nodes
 * defeat the default gmin and source stepping.
 .option gmin=1e-15 itl1=500 itl6=200
-.option klu
+
+* Keep Sparse: with KLU the powered-down operating point failed at ss_cold, and on leaves extracted with
+* capacitance only KLU saves little.
 
 .control
 * check the iref pin and the supply while powered down

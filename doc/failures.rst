@@ -263,10 +263,13 @@ Benches
 -------
 
 Oscillator run too slow on the extracted core
-   With osc_core extracted with wire resistance (2201 resistors and 200 MOS), a time point cost 24 ms, against 3.2 ms with capacitance only, because factoring the matrix dominates (27 of 37 s in a 6 ns trial). The osc bench's transient sweep of all eight codes would have taken about 50 minutes a run. The bench now takes each code's frequency from the small-signal network on the same netlist and runs one transient at the chosen code, 98 ns long, which took 12 minutes at tt. An early trial recorded ngspice's KLU solver as slower on an older netlist; that was wrong for this one. The osc bench at tt on the same extracted osc_core (wire resistance, 222 MOS) took 452 s of CPU with Sparse 1.3, ngspice's default, and 146 s with ``.option klu`` in the transient deck, over the same 18,276 time points, with f0 2394.32 and 2394.35 MHz, gate amplitude 186.879 and 186.893 mV and supply current 2.07707 and 2.07708 mA. Every transient deck on an extracted netlist now selects KLU.
+   With osc_core extracted with wire resistance (2201 resistors and 200 MOS), a time point cost 24 ms, against 3.2 ms with capacitance only, because factoring the matrix dominates (27 of 37 s in a 6 ns trial). The osc bench's transient sweep of all eight codes would have taken about 50 minutes a run. The bench now takes each code's frequency from the small-signal network on the same netlist and runs one transient at the chosen code, 98 ns long, which took 12 minutes at tt. An early trial recorded ngspice's KLU solver as slower on an older netlist; that was wrong for this one. The osc bench at tt on the same extracted osc_core (wire resistance, 222 MOS) took 452 s of CPU with Sparse 1.3, ngspice's default, and 146 s with ``.option klu`` in the transient deck, over the same 18,276 time points, with f0 2394.32 and 2394.35 MHz, gate amplitude 186.879 and 186.893 mV and supply current 2.07707 and 2.07708 mA. Every transient deck on osc_core extracted with wire resistance now selects KLU (osc, its mismatch samples, the model bench's transients and system).
 
 KLU lost the small-signal operating point
    With ``.option klu`` in the osc bench's small-signal deck as well, the operating point at tt did not converge and fell back to a transient one, which the bench refuses (osc at tt, osc_core extracted with wire resistance). The small-signal and .noise decks keep Sparse, and only the transient deck selects KLU, whose own operating point converged at tt.
+
+KLU lost the bias deck's powered-down operating point
+   With ``.option klu`` in the bias deck as well, the first operating point (bias_en low) failed at ss_cold with 'timestep too small' at the bench source's node top, on the redrawn DAC with M1 at 220 um (bias, extracted leaves, a CI run on a clean clone). The same deck with Sparse converged and ran the transient in 29 s of CPU, against 26 to 27 s with KLU at the other corners, since the leaves are extracted with capacitance only. The bias deck keeps Sparse.
 
 Core bench operating point at ss_cold
    The core fed by an ideal current through its coil gave a gate voltage of 6e12 V at ss_cold, since the operating point failed without a message. The deck now sets a node guess and reports no figure from an operating point outside 0.1 to 1 V.

@@ -16,10 +16,14 @@ def selects_klu(text):
 
 
 def test_transients_on_the_extracted_core_select_klu():
-    print("solver: the osc transient, the system deck and the bias deck select KLU")
+    print("solver: the osc transient and the system deck select KLU")
     assert selects_klu(osc.transient_deck(TOLD, 3, push=True))
     assert selects_klu((ROOT / "benches/system.sp").read_text())
-    assert selects_klu(bias.DECK)
+
+
+def test_the_bias_deck_keeps_sparse():
+    print("solver: the bias deck, whose powered-down operating point KLU lost at ss_cold, keeps Sparse")
+    assert not selects_klu(bias.DECK)
 
 
 def test_noise_and_small_signal_decks_keep_sparse():
