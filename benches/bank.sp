@@ -3,12 +3,6 @@
 .include spice/pavpierce.spice
 .include benches/parts.spice
 
-* split the code into bits
-.param code=0
-.param bit0={code - 2*floor(code/2)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit2={floor(code/4)}
-
 * power each bank from its own supply
 * The fixed supplies are written as expressions, because signoff refuses a bare number there.
 vsupply vdd 0 {vdd}
@@ -16,16 +10,16 @@ vsupply_common vdd_common 0 {vdd}
 vsupply_low vdd_low 0 {1.08 + 0}
 vsupply_high vdd_high 0 {1.32 + 0}
 
-* drive the code at each supply level
-vcode2 code2 0 {bit2*vdd}
-vcode1 code1 0 {bit1*vdd}
-vcode0 code0 0 {bit0*vdd}
-vcode2_low code2_low 0 {bit2*(1.08 + 0)}
-vcode1_low code1_low 0 {bit1*(1.08 + 0)}
-vcode0_low code0_low 0 {bit0*(1.08 + 0)}
-vcode2_high code2_high 0 {bit2*(1.32 + 0)}
-vcode1_high code1_high 0 {bit1*(1.32 + 0)}
-vcode0_high code0_high 0 {bit0*(1.32 + 0)}
+* drive the code at each supply level, from code 0; the control section alters the levels
+vcode2 code2 0 dc 0
+vcode1 code1 0 dc 0
+vcode0 code0 0 dc 0
+vcode2_low code2_low 0 dc 0
+vcode1_low code1_low 0 dc 0
+vcode0_low code0_low 0 dc 0
+vcode2_high code2_high 0 dc 0
+vcode1_high code1_high 0 dc 0
+vcode0_high code0_high 0 dc 0
 
 * bias the tank ports and drive them at 2.4 GHz
 vbias bias 0 0.5
@@ -107,6 +101,9 @@ rpin0_osc code0 pin0_osc 1k
 itest_g 0 tank_g_osc dc 0 ac 0
 itest_d 0 tank_d_osc dc 0 ac 0
 
+* KLU factors the extracted RC network several times faster than Sparse, in each AC point too
+.option klu
+
 .control
 let omega = 2*pi*2.4e9
 let fcrit = vector(8)
@@ -114,10 +111,26 @@ let cdiff = vector(8)
 let qdiff = vector(8)
 let bias_worst = 0
 
+* read the supply for the code levels
+op
+let supply = v(vdd)
+set supply_volts = "$&supply"
+
+* Set each code by altering its sources, since alterparam needs a reset that reloads the model libraries.
 foreach k 0 1 2 3 4 5 6 7
   echo bank_cap: code $k
-  alterparam code = $k
-  reset
+  let bits = vector(3)
+  let bits[2] = floor($k / 4)
+  let bits[1] = floor($k / 2) - 2 * floor($k / 4)
+  let bits[0] = $k - 2 * floor($k / 2)
+  foreach bit 0 1 2
+    let level = bits[$bit] * $supply_volts
+    let level_low = bits[$bit] * 1.08
+    let level_high = bits[$bit] * 1.32
+    alter vcode$bit dc = $&level
+    alter vcode{$bit}_low dc = $&level_low
+    alter vcode{$bit}_high dc = $&level_high
+  end
 
   * check the switch nodes and read the leakage at the end codes
   * The node levels stand in for a convergence check, because a failed op falls back silently.
@@ -142,16 +155,14 @@ foreach k 0 1 2 3 4 5 6 7
     end
   end
 
-  ac lin 1 2.4g 2.4g
-
   * find the oscillator's small-signal frequency at this code, as in core_op
   alter itest_g acmag = 1
   alter itest_d acmag = 0
-  ac lin 481 1.8g 3.0g
+  ac lin 241 1.8g 3.0g
   set gate_plot = $curplot
   alter itest_g acmag = 0
   alter itest_d acmag = 1
-  ac lin 481 1.8g 3.0g
+  ac lin 241 1.8g 3.0g
   let z11 = {$gate_plot}.v(tank_g_osc)
   let z21 = {$gate_plot}.v(tank_d_osc)
   let z12 = v(tank_g_osc)

@@ -56,6 +56,9 @@ rbank0 bank0_drive bank0 1k
 btemp temp_c 0 v=temper
 rtemp temp_c 0 1meg
 
+* KLU factors the extracted RC network several times faster than Sparse, in each AC point too
+.option klu
+
 .control
 op
 let supply = v(vdd)
@@ -185,7 +188,7 @@ def main():
     path = folder / "core_op.sp"
     path.write_text(deck(told, fingers))
     print(f"core_op: {len(fingers)} fingers of M1 at {told['corner']}", file=sys.stderr)
-    values = spice_run.read_values(spice_run.run(path, folder / "core_op.log"))
+    values = spice_run.read_values(spice_run.run_klu_first(path, folder / "core_op.log"))
     found = {name: spice_run.need(values, name, "core_op") for name in (
         "c1_ff", "c2_ff", "c3_ff", "g1_us", "g2_us", "g3_us", "c_imbalance_pct", "c_offset_pct", "bank_code",
         "f_crit_mhz", "gmcrit_ms", "gm_ms", "gm_over_gmcrit", "id_ua", "gm_dc_ms", "gm_id", "ut_mv", "n_eff",

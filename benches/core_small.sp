@@ -31,6 +31,9 @@ rbank0 bank0_drive bank0 1k
 itest_g 0 tank_g dc 0 ac 1
 itest_d 0 tank_d dc 0 ac 0
 
+* KLU factors the extracted RC network several times faster than Sparse, in each AC point too
+.option klu
+
 .control
 op
 let supply = v(vdd)
@@ -45,7 +48,6 @@ foreach code 0 1 2 3 4 5 6 7
   alter vbank2 dc = $&level2
   alter vbank1 dc = $&level1
   alter vbank0 dc = $&level0
-  op
   alter itest_g acmag = 1
   alter itest_d acmag = 0
   ac lin 161 2.0g 2.8g

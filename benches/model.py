@@ -63,6 +63,9 @@ rosc_en vdd osc_en 1k
 btemp temp_c 0 v=temper
 rtemp temp_c 0 1meg
 
+* KLU factors the extracted RC network several times faster than Sparse, in each AC point too
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -115,6 +118,9 @@ DAC_DECK = """* operating point per DAC code at bank code {bank_code} at {corner
 rbias_en vdd bias_en 1k
 rosc_en vdd osc_en 1k
 {pins}
+
+* KLU factors the extracted RC network several times faster than Sparse
+.option klu
 
 .control
 foreach dac {dac_codes}
@@ -302,7 +308,7 @@ def run_tank(told, top_files):
     path = folder / "model_tank.sp"
     path.write_text(tank_deck(told, fingers, top_files))
     print(f"model: tank and operating point of {len(fingers)} fingers at {told['corner']}", file=sys.stderr)
-    values = spice_run.read_values(spice_run.run(path, folder / "model_tank.log"))
+    values = spice_run.read_values(spice_run.run_klu_first(path, folder / "model_tank.log"))
     tables = {code: spice_run.read_table(folder / f"tank_code{code}", TANK_NAMES, "frequency")
               for code in BANK_CODES}
     return values, tables
@@ -315,7 +321,7 @@ def run_dac_codes(told, top_files, bank_code):
     path = folder / "model_dac.sp"
     path.write_text(dac_deck(told, fingers, top_files, bank_code))
     print(f"model: operating point per DAC code at bank code {bank_code} at {told['corner']}", file=sys.stderr)
-    return spice_run.read_values(spice_run.run(path, folder / "model_dac.log"))
+    return spice_run.read_values(spice_run.run_klu_first(path, folder / "model_dac.log"))
 
 
 def run_surface(told, gate, drain, reach):

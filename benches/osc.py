@@ -53,14 +53,14 @@ def logic(name, steps):
     return f"v{name}_logic {name}_logic 0 pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
 
 
-def driver(name, steps, supply=None):
+def driver(name, steps):
     """A pin driven through the source resistance, high at the supply's level.
 
     A pin that changes follows vdd through the product of two voltages. A steady pin is a linear source, since
-    that product stalls the drawn core's operating point at ff_cold, and with no steps the pin is a steady
-    level at the given supply that alter can set."""
+    that product stalls the drawn core's operating point at ff_cold, and with no steps the pin is a linear
+    source at 0 V whose level alter sets (code times the supply)."""
     if steps is None:
-        lines = [f"v{name}_logic {name}_logic 0 dc 0", f"b{name} {name}_drive 0 v={supply:g}*v({name}_logic)"]
+        lines = [f"v{name}_level {name}_drive 0 dc 0"]
     elif len({level for _, level in steps}) == 1:
         lines = [f"b{name} {name}_drive 0 v={'v(vdd)' if steps[0][1] else '0'}"]
     else:
@@ -95,7 +95,7 @@ def circuit(told, title, supply, bank_steps, osc_steps, dac_code=NOMINAL_DAC):
         driver("osc_en", osc_steps),
         *(driver(f"dac{bit}", [(0.0, dac[bit])]) for bit in range(4)),
         *(driver(f"bank{bit}", [(time, (code >> bit) & 1) for time, code in bank_steps]) if bank_steps else
-          driver(f"bank{bit}", None, told["vdd"]) for bit in range(3)),
+          driver(f"bank{bit}", None) for bit in range(3)),
         "",
     ]
 
@@ -103,9 +103,10 @@ def circuit(told, title, supply, bank_steps, osc_steps, dac_code=NOMINAL_DAC):
 def small_signal_deck(told):
     """Each bank code's small-signal oscillation: Y of the tank with M1's gm taken out, and where det(Y) = 0."""
     lines = circuit(told, "small-signal frequency per bank code", [(0.0, told["vdd"])], None, [(0.0, 1)])
-    lines += [two_port.TEST_CURRENTS, "", ".control"]
+    lines += [two_port.TEST_CURRENTS, "", "* KLU factors the extracted RC network several times faster, in each AC point too",
+              ".option klu", "", ".control"]
     for code in CODES:
-        lines += [f"alter vbank{bit}_logic dc = {(code >> bit) & 1}" for bit in range(3)]
+        lines += [f"alter vbank{bit}_level dc = {((code >> bit) & 1) * told['vdd']:g}" for bit in range(3)]
         lines += [
             "op",
             two_port.admittance(),
@@ -123,7 +124,7 @@ def small_signal(told):
     path = folder / "small_signal.sp"
     path.write_text(small_signal_deck(told))
     print(f"osc: small-signal frequencies at {told['corner']}", file=sys.stderr)
-    values = spice_run.read_values(spice_run.run(path, folder / "small_signal.log"))
+    values = spice_run.read_values(spice_run.run_klu_first(path, folder / "small_signal.log"))
     return {code: spice_run.need(values, f"f_small_code{code}", "small_signal") for code in CODES}
 
 
@@ -166,7 +167,7 @@ def transient(told, code, push, dac_code=NOMINAL_DAC):
     path = folder / "transient.sp"
     path.write_text(transient_deck(told, code, push, dac_code, table.name))
     print(f"osc: transient at bank code {code} at {told['corner']}", file=sys.stderr)
-    values = spice_run.read_values(spice_run.run(path, folder / "transient.log"))
+    values = spice_run.read_values(spice_run.run_klu_first(path, folder / "transient.log"))
     bias = (spice_run.need(values, "op_tank_d", "transient"), spice_run.need(values, "op_idd", "transient"))
     return bias, spice_run.read_table(table, PROBES)
 

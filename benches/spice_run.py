@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,9 @@ FAILURES = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such vector|"
     r"is not available|can't evaluate|unable to open|undefined parameter|too (few|many) parameters|unknown model|"
     r"could not find a valid modelname|transient op", re.I | re.M)
+KLU_OPTION = re.compile(r"^\.option klu[ \t]*$", re.I | re.M)
+OP_FAILURE = re.compile(r"transient op|gmin stepping failed|source stepping failed|timestep too small|singular matrix",
+                        re.I)
 WIRE = re.compile(r"^(Rw\d+\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.I)
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -47,6 +51,26 @@ def run(deck, log):
         raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}; see {log}")
     check_log(text, deck.name)
     return text
+
+
+def run_klu_first(deck, log):
+    """Run a deck that selects KLU, and run a copy with Sparse if KLU's operating point failed.
+
+    KLU factors the extracted RC network several times faster, but its operating point has failed on some
+    netlists where Sparse converges, so a failure there costs a second run rather than the bench."""
+    deck, log = Path(deck), Path(log)
+    text = deck.read_text()
+    if not KLU_OPTION.search(text):
+        raise SimulationError(f"{deck.name} does not select KLU")
+    try:
+        return run(deck, log)
+    except SimulationError as error:
+        if not OP_FAILURE.search(log.read_text(errors="replace")):
+            raise
+        print(f"{deck.name}: KLU failed ({error}); running it again with Sparse", file=sys.stderr)
+    sparse = deck.with_name(f"{deck.stem}_sparse{deck.suffix}")
+    sparse.write_text(KLU_OPTION.sub("* KLU's operating point failed in the first run, so this copy keeps Sparse", text))
+    return run(sparse, log.with_name(f"{log.stem}_sparse{log.suffix}"))
 
 
 def read_values(text):

@@ -268,6 +268,12 @@ Oscillator run too slow on the extracted core
 KLU lost the small-signal operating point
    With ``.option klu`` in the osc bench's small-signal deck as well, the operating point at tt did not converge and fell back to a transient one, which the bench refuses (osc at tt, osc_core extracted with wire resistance). The small-signal and .noise decks keep Sparse, and only the transient deck selects KLU, whose own operating point converged at tt.
 
+CI over its time with the AC decks on Sparse
+   A CI run on a clean clone took 22.9 minutes on 8 cores, against 15. Most of the time went to factoring the RC network in the AC sweeps, 322 complex factorizations a bank code in osc's small-signal pass, core_op, core_small and the model's tank deck, and 962 in the bank deck, whose figures take 20 to 40 s of analysis while a run lasted 230 s. With ``.option klu`` one code of core_op took 4.0 s against 18.6 s, with the same figures to 0.01 %. Those decks now select KLU, the bank deck's sweep has 241 points from 1.8 to 3.0 GHz instead of 481 (the largest step moved from 1.45098 to 1.45111 % at tt), and its unused 2.4 GHz point before each sweep is gone. core_op now takes 20 to 26 s a corner and bank 33 to 42 s (signoff sim, one corner each, eight runs at once). The fault c2_side_slip, which reruns core_op at the four corners one after another, had taken 427 s.
+
+Bank pins as products stalled KLU at ss_cold
+   The osc bench's small-signal deck drove each bank pin through a behavioural source, 1.2 times a logic level that alter set. With KLU its operating point fell back to a transient one at ss_cold, and the bench ran the deck again with Sparse (303 s of CPU for the bench). The bank pins of that deck are now plain voltage sources whose level alter sets, and the deck converges with KLU at ss_cold (130 s, the same frequencies to 0.01 MHz). A deck that selects KLU through ``spice_run.run_klu_first`` still runs a Sparse copy if KLU's operating point fails.
+
 KLU lost the bias deck's powered-down operating point
    With ``.option klu`` in the bias deck as well, the first operating point (bias_en low) failed at ss_cold with 'timestep too small' at the bench source's node top, on the redrawn DAC with M1 at 220 um (bias, extracted leaves, a CI run on a clean clone). The same deck with Sparse converged and ran the transient in 29 s of CPU, against 26 to 27 s with KLU at the other corners, since the leaves are extracted with capacitance only. The bias deck keeps Sparse.
 

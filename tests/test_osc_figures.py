@@ -91,16 +91,16 @@ def test_small_signal_deck_sets_every_code():
     text = osc.small_signal_deck(told)
     for code in range(8):
         assert f'echo "f_small_code{code} = $&f_small"' in text
-        assert f"alter vbank2_logic dc = {code >> 2}" in text
-    assert "vbank0_logic bank0_logic 0 dc 0" in text
+        assert f"alter vbank2_level dc = {(code >> 2) * 1.2:g}" in text
+    assert "vbank0_level bank0_drive 0 dc 0" in text
 
 
 def test_only_changing_pins_follow_vdd_by_a_product():
-    print("osc: steady pins are linear sources, osc_en alone follows vdd through a product")
+    print("osc: steady pins and bank levels are linear sources, osc_en alone follows vdd through a product")
     told = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
     steady = osc.small_signal_deck(told)
     assert "v(vdd)*v(" not in steady
-    assert "bbank1 bank1_drive 0 v=1.2*v(bank1_logic)" in steady
+    assert "bbank1" not in steady and "vbank1_level bank1_drive 0 dc 0" in steady
     lines = osc.circuit(told, "transient", [(0.0, 1.2)], [(0.0, 3)], [(0.0, 0), (osc.ENABLE_AT, 1)])
     text = "\n".join(lines)
     assert text.count("v(vdd)*v(") == 1
