@@ -21,8 +21,8 @@ CIRCUIT = """.include {header}
 .include {root}/benches/parts.spice
 
 * power the DAC, and its reference source apart
-vdd vdd 0 {vdd}
-vbench bench_vdd 0 {vdd}
+vdd vdd 0 {supply}
+vbench bench_vdd 0 {supply}
 xsource iref bench_vdd 0 iref_source
 
 * load the DAC with the core through the coil
@@ -50,24 +50,21 @@ rbias bias_en_drive bias_en 1k
 vosc osc_en_drive 0 pulse(0 {vdd} 1.5u 100p 100p 10u 20u)
 rosc osc_en_drive osc_en 1k
 
-* The powered-down operating point of the drawn DAC needs more iterations at ff_cold, where its floating nodes
-* defeat the default gmin and source stepping.
-.option gmin=1e-15 itl1=500 itl6=200
-
-* Keep Sparse: with KLU the powered-down operating point failed at ss_cold, and on leaves extracted with
-* capacitance only KLU saves little.
+* The supplies ramp up from 0 V in the first 10 ns, because the powered-down operating point of the drawn DAC,
+* whose nodes are held by leakage alone, failed with either solver at one corner or another from run to run.
+.option itl1=500 itl6=200
 
 .control
-* check the iref pin and the supply while powered down
-op
-let iref_off_mv = v(iref) * 1000
-let iref_headroom_mv = (v(vdd) - v(iref)) * 1000
-let idd_off_na = -i(vdd) * 1e9
-print iref_off_mv iref_headroom_mv idd_off_na
-
-save i(vcore) v(xdac.x) v(xdac.xr) v(iref) v(xsource.ref) {dummy_saves}
+save i(vcore) v(vdd) v(xdac.x) v(xdac.xr) v(iref) v(xsource.ref) {dummy_saves}
 tran 0.5n 1.6u
 echo "bias: transient done"
+
+* check the iref pin while powered down, 30 to 39 ns after the supplies' ramp
+meas tran iref_off avg v(iref) from=40n to=49n
+meas tran vdd_off avg v(vdd) from=40n to=49n
+let iref_off_mv = iref_off * 1000
+let iref_headroom_mv = (vdd_off - iref_off) * 1000
+print iref_off_mv iref_headroom_mv
 
 * time the settling of the dummy current, which the core takes over
 let dummy = {dummy}
@@ -191,20 +188,22 @@ def main():
     fingers = dummy_fingers([told["netlist"]])
     probes = [f"@n.{path}.nsg13_lv_nmos[ids]" for path in fingers]
     folder = Path(told["dir"])
-    circuit = CIRCUIT.format(header=told["header"], netlist=told["netlist"], root=ROOT, vdd=told["vdd"])
+
+    def circuit(supply):
+        return CIRCUIT.format(header=told["header"], netlist=told["netlist"], root=ROOT, vdd=told["vdd"], supply=supply)
 
     # run the power-up and hand-over
     path = folder / "bias.sp"
-    path.write_text(DECK.format(corner=told["corner"], circuit=circuit, vdd=told["vdd"], folder=folder,
-                                dummy_saves=" ".join(probes), dummy=" + ".join(probes)))
+    path.write_text(DECK.format(corner=told["corner"], circuit=circuit(f"pwl(0 0 10n {told['vdd']})"), vdd=told["vdd"],
+                                folder=folder, dummy_saves=" ".join(probes), dummy=" + ".join(probes)))
     values = spice_run.read_values(spice_run.run(path, folder / "bias.log"))
     found = {name: spice_run.need(values, name, "bias") for name in (
-        "iref_off_mv", "iref_headroom_mv", "idd_off_na", "t_settle_ns", "ib_step_pct")}
+        "iref_off_mv", "iref_headroom_mv", "t_settle_ns", "ib_step_pct")}
     found.update(transient_figures(folder / "bias_tran.txt"))
 
     # open the regulation loop in both states
     path = folder / "bias_loop.sp"
-    path.write_text(LOOP_DECK.format(corner=told["corner"], circuit=circuit, vdd=told["vdd"], folder=folder))
+    path.write_text(LOOP_DECK.format(corner=told["corner"], circuit=circuit(told["vdd"]), vdd=told["vdd"], folder=folder))
     spice_run.run(path, folder / "bias_loop.log")
     found.update(loop_figures(folder))
     found["dummy_fingers"] = len(fingers)

@@ -1,23 +1,25 @@
 #!/usr/bin/env python3
-# Analysis time of a plain deck
+# Run time of a plain deck
 
 import os
 import re
 import sys
 from pathlib import Path
 
-TOTAL = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+# ngspice runs on one thread, so its elapsed time stands for its CPU time. 'Total analysis time' leaves out the
+# operating points and the set-up, which took most of the bank deck's run.
+TOTAL = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$", re.M)
 
 
 def analysis_seconds(text):
-    """The last total that ngspice's 'rusage everything' printed, which counts every analysis of the run."""
+    """The last elapsed time that ngspice's 'rusage everything' printed, which counts the whole run."""
     found = TOTAL.findall(text)
     if not found:
-        raise ValueError("the log holds no 'Total analysis time' line; the deck must end with 'rusage everything'")
+        raise ValueError("the log holds no 'Total elapsed time' line; the deck must end with 'rusage everything'")
     try:
         return float(found[-1])
     except ValueError:
-        raise ValueError(f"the analysis time '{found[-1]}' is not a number") from None
+        raise ValueError(f"the elapsed time '{found[-1]}' is not a number") from None
 
 
 def run_log():

@@ -178,7 +178,7 @@ The signed-off design was read against the bias DAC's netlist and operating poin
    * - DR-23
      - ngspice here uses Sparse 1.3 unless a deck selects KLU, and CI's time went to factoring the extracted RC network.
      - The remaining modes do not fit CI
-     - The transient decks on osc_core extracted with wire resistance (osc and its samples, the model bench's transients and system) select KLU. No .noise or small-signal deck does, and the bias deck on the leaves, extracted with capacitance only, keeps Sparse, because KLU lost its powered-down operating point at ss_cold.
+     - The transient decks on osc_core extracted with wire resistance (osc and its samples, the model bench's transients and system) select KLU, and so do the AC decks there (osc's small-signal pass, core_op, core_small, bank and the model's tank). The Python benches among them run a Sparse copy where KLU's operating point fails. No .noise deck does, and the bias deck on the leaves, extracted with capacitance only, keeps Sparse.
      - tests/test_solver.py; every bench's cpu_s; the failures note, corrected by one osc run at tt with each solver (452 s against 146 s of CPU, the same figures); the CI wall time in the README.
    * - DR-24
      - A MOS varactor tied to the tank nodes, which sit at about 0.46 V, gives at most 1.35 to 1.6 % of fine range under the Kvco limit, and a PMOS well on vdd lets the supply tune the oscillator.

@@ -274,8 +274,8 @@ CI over its time with the AC decks on Sparse
 Bank pins as products stalled KLU at ss_cold
    The osc bench's small-signal deck drove each bank pin through a behavioural source, 1.2 times a logic level that alter set. With KLU its operating point fell back to a transient one at ss_cold, and the bench ran the deck again with Sparse (303 s of CPU for the bench). The bank pins of that deck are now plain voltage sources whose level alter sets, and the deck converges with KLU at ss_cold (130 s, the same frequencies to 0.01 MHz). A deck that selects KLU through ``spice_run.run_klu_first`` still runs a Sparse copy if KLU's operating point fails.
 
-KLU lost the bias deck's powered-down operating point
-   With ``.option klu`` in the bias deck as well, the first operating point (bias_en low) failed at ss_cold with 'timestep too small' at the bench source's node top, on the redrawn DAC with M1 at 220 um (bias, extracted leaves, a CI run on a clean clone). The same deck with Sparse converged and ran the transient in 29 s of CPU, against 26 to 27 s with KLU at the other corners, since the leaves are extracted with capacitance only. The bias deck keeps Sparse.
+Powered-down operating point of the bias deck
+   The bias deck began with an operating point at bias_en low. On the redrawn DAC, whose powered-down nodes are held by leakage alone, it failed with 'timestep too small' at ss_cold with KLU in one CI run on a clean clone and at tt with Sparse in the next, and converged elsewhere. More iterations, other gmin settings, node sets from a converged run, a shunt across the source's reference and shunts at every node (rshunt) either failed or passed by chance from value to value. The deck now ramps the supplies from 0 V over 10 ns, so that its transient starts from an all-zero solution, and reads the powered-down pin 30 to 39 ns after the ramp. It converged at the four corners and the three crossings, with the settling times within 1.2 ns of the operating-point deck's. The supply current while powered down was read from that operating point (3.4 to 239 nA in the runs that converged) and is no longer measured, because the leakage-held nodes are still charging 40 ns after the ramp. The deck keeps Sparse, since the leaves are extracted with capacitance only.
 
 Core bench operating point at ss_cold
    The core fed by an ideal current through its coil gave a gate voltage of 6e12 V at ss_cold, since the operating point failed without a message. The deck now sets a node guess and reports no figure from an operating point outside 0.1 to 1 V.

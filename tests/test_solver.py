@@ -29,7 +29,7 @@ def test_decks_on_the_extracted_core_select_klu():
 
 
 def test_noise_and_bias_decks_keep_sparse():
-    print("solver: no .noise deck selects KLU, nor the bias deck, whose powered-down operating point KLU lost")
+    print("solver: no .noise deck selects KLU, nor the bias deck on the capacitance-only leaves")
     assert not selects_klu(core_noise.DECK)
     assert not selects_klu(bias.DECK)
     for deck in sorted((ROOT / "benches").glob("*.sp")):

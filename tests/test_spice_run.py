@@ -60,14 +60,14 @@ def test_empty_log_fails():
         spice_run.check_log("", "empty")
 
 
-def test_analysis_time_takes_the_last_total():
-    print("cpu time: one and two totals")
-    assert cpu_time.analysis_seconds((CASES / "log_acct.txt").read_text()) == pytest.approx(0.0201676)
-    assert cpu_time.analysis_seconds((CASES / "log_acct_two.txt").read_text()) == pytest.approx(4.25)
+def test_run_time_takes_the_last_elapsed_total():
+    print("cpu time: one and two elapsed totals, beside analysis totals that are smaller")
+    assert cpu_time.analysis_seconds((CASES / "log_acct.txt").read_text()) == pytest.approx(0.512)
+    assert cpu_time.analysis_seconds((CASES / "log_acct_two.txt").read_text()) == pytest.approx(4.5)
 
 
 @pytest.mark.parametrize("name", ["log_acct_garbled.txt", "log_good.txt"])
-def test_analysis_time_fails_without_a_total(name):
+def test_run_time_fails_without_a_total(name):
     print(f"cpu time: {name}")
     with pytest.raises(ValueError):
         cpu_time.analysis_seconds((CASES / name).read_text())
