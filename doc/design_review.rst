@@ -43,8 +43,8 @@ Findings
    * - DR-6
      - An ideal 20 uA sink with the iref branch open drives the pin far below ground and can stop the run.
      - Breaks a bench
-     - The benches feed iref from an NMOS mirror output with 0.5 pF on the pin, which saturates near vss.
-     - bias bench, rows iref_off_low and iref_off_high (V(iref) with bias_en low between vss - 50 mV and vdd) at every corner.
+     - The benches feed iref from a transistor mirror with 0.5 pF on the pin. Since iref was turned round (DR-18), the mirror sources 20 uA into the pin, which an on-chip switch holds at vss while bias_en is low, so the mirror's output saturates there.
+     - bias bench, rows iref_off_low and iref_off_high (V(iref) with bias_en low between vss - 50 mV and vdd, read after the supplies' ramp) at every corner.
    * - DR-7
      - signoff fails a figure that meets a lone maximum only by being negative, so a signed frequency error or pushing slope fails while within limits.
      - False CI failures
