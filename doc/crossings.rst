@@ -6,7 +6,7 @@ The corners in CI are not all the crossings that the specification's ranges allo
 Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
 -------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml core_op --corner ff_hot_low --samples 0`` (exit 0, 48 s)
+``signoff sim benches/crossings.toml core_op --corner ff_hot_low --samples 0`` (exit 1, 28 s)
 
 .. list-table::
    :header-rows: 1
@@ -18,26 +18,26 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - Status
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.3839
+     - 1.3403
      - 
-     - met on the schematic
+     - missed on the schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6
-     - 13.801
+     - 9.8149
      - GHz
      - met on the schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
-     - 1.3913
+     - 0.84729
      - 
      - met on the schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5
-     - 0.89573
+     - 0.14419
      - %
      - met on the schematic
 
-``signoff sim benches/crossings.toml bank --corner ff_hot_low --samples 0`` (exit 0, 130 s)
+``signoff sim benches/crossings.toml bank --corner ff_hot_low --samples 0`` (exit 0, 45 s)
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - Status
    * - largest frequency step between neighbouring bank codes, from the small-signal network (transistors)
      - at most 1.6
-     - 1.3542
+     - 1.3568
      - %
      - met on the schematic
    * - least Q of the bank between tank_g and tank_d at 2.4 GHz over codes 1 to 7 (transistors)
@@ -63,7 +63,7 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - 
      - met on the schematic
 
-``signoff sim benches/crossings.toml dac --corner ff_hot_low --samples 0`` (exit 0, 6 s)
+``signoff sim benches/crossings.toml dac --corner ff_hot_low --samples 0`` (exit 0, 5 s)
 
 .. list-table::
    :header-rows: 1
@@ -73,18 +73,18 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - Value
      - Unit
      - Status
-   * - core current at DAC code 8 from the 20 uA reference, 1160 uA within 5 % (transistors)
-     - at least 1102, at most 1218
-     - 1212.8
+   * - core current at DAC code 8 from the 20 uA reference, 1020 uA within 5 % (transistors)
+     - at least 969, at most 1071
+     - 1016
      - uA
      - met
-   * - least step of the core current between neighbouring codes, at least half of the 140 uA LSB (transistors)
-     - at least 70
-     - 132.24
+   * - least step of the core current between neighbouring codes, at least half of the 60 uA LSB (transistors)
+     - at least 30
+     - 54.36
      - uA
      - met
 
-``signoff sim benches/crossings.toml bias --corner ff_hot_low --samples 0`` (exit 0, 39 s)
+``signoff sim benches/crossings.toml bias --corner ff_hot_low --samples 0`` (exit 0, 32 s)
 
 .. list-table::
    :header-rows: 1
@@ -96,21 +96,36 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - Status
    * - bias_en to the dummy current staying within 1 % of its final value (transistors)
      - at most 1000
-     - 323.14
+     - 390.83
      - ns
      - met
    * - iref pin voltage with bias_en low, above vss - 50 mV (transistors)
      - at least -50
-     - 2.3899
+     - 16.153
      - mV
      - met
    * - vdd less the iref pin voltage with bias_en low (transistors)
      - at least 0
-     - 1077.6
+     - 1063.8
      - mV
      - met
+   * - iref pin less the diode voltage of the source's reference device, running; the pin diode is a copy of that device, whose gm/Id is at most 13.5 /V (ff_cold), so 0.7 mV holds the reference within 1 % (transistors)
+     - at least -0.7, at most 0.7
+     - 0.13839
+     - mV
+     - met
+   * - phase margin of the loop that holds the units' drain x at the reference's drain xr, opened across the cascode gate switch in both osc_en states (transistors)
+     - at least 45
+     - 82.212
+     - deg
+     - met
+   * - bias_en to x - xr staying within 5 mV of its final value, inside the sequencer's 1 us wait (transistors)
+     - at most 1000
+     - 313.79
+     - ns
+     - met
 
-``signoff sim benches/crossings.toml buffer --corner ff_hot_low --samples 0`` (exit 0, 5 s)
+``signoff sim benches/crossings.toml buffer --corner ff_hot_low --samples 0`` (exit 0, 4 s)
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +166,7 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - fF
      - met on the schematic
 
-``signoff sim benches/crossings.toml osc --corner ff_hot_low --samples 0`` (exit 0, 775 s)
+``signoff sim benches/crossings.toml osc --corner ff_hot_low --samples 0`` (exit 0, 141 s)
 
 .. list-table::
    :header-rows: 1
@@ -163,49 +178,54 @@ Fast transistors, hot, at the low supply (ff, 85 C, 1.08 V, passives bcs)
      - Status
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1
-     - 0.16127
+     - 0.26176
      - %
      - met on the schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150
-     - 15.803
+     - 19.787
      - ns
      - met on the schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300
-     - 174.32
+     - 142.25
      - mV
      - met on the schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40
-     - 12.351
+     - 4.6147
      - MHz/V
      - met on the schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2
-     - 2.0591
+     - 1.8689
      - mA
      - met on the schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80
-     - 102.71
+     - 102.06
      - %
+     - met on the schematic
+   * - peak gate amplitude at the nominal DAC code and the bank code nearest 2.40 GHz, within 10 % of the 150 mV design target (transistors)
+     - at least 135, at most 165
+     - 142.25
+     - mV
      - met on the schematic
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25
-     - 8.2817
+     - 8.4483
      - %
      - met on the schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25
-     - 0.89208
+     - 0.7525
      - %
      - met on the schematic
 
 Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs)
 ---------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml core_op --corner ss_cold_fast_passives --samples 0`` (exit 0, 109 s)
+``signoff sim benches/crossings.toml core_op --corner ss_cold_fast_passives --samples 0`` (exit 0, 30 s)
 
 .. list-table::
    :header-rows: 1
@@ -217,26 +237,26 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - Status
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.6034
+     - 1.6399
      - 
      - met on the schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6
-     - 15.323
+     - 11.642
      - GHz
      - met on the schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
-     - 1.2629
+     - 0.8272
      - 
      - met on the schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5
-     - 0.88325
+     - 0.45685
      - %
      - met on the schematic
 
-``signoff sim benches/crossings.toml bank --corner ss_cold_fast_passives --samples 0`` (exit 0, 199 s)
+``signoff sim benches/crossings.toml bank --corner ss_cold_fast_passives --samples 0`` (exit 0, 46 s)
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +268,7 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - Status
    * - largest frequency step between neighbouring bank codes, from the small-signal network (transistors)
      - at most 1.6
-     - 1.3481
+     - 1.3492
      - %
      - met on the schematic
    * - least Q of the bank between tank_g and tank_d at 2.4 GHz over codes 1 to 7 (transistors)
@@ -262,7 +282,7 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - 
      - met on the schematic
 
-``signoff sim benches/crossings.toml dac --corner ss_cold_fast_passives --samples 0`` (exit 0, 5 s)
+``signoff sim benches/crossings.toml dac --corner ss_cold_fast_passives --samples 0`` (exit 0, 6 s)
 
 .. list-table::
    :header-rows: 1
@@ -272,18 +292,18 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - Value
      - Unit
      - Status
-   * - core current at DAC code 8 from the 20 uA reference, 1160 uA within 5 % (transistors)
-     - at least 1102, at most 1218
-     - 1106.8
+   * - core current at DAC code 8 from the 20 uA reference, 1020 uA within 5 % (transistors)
+     - at least 969, at most 1071
+     - 995.48
      - uA
      - met
-   * - least step of the core current between neighbouring codes, at least half of the 140 uA LSB (transistors)
-     - at least 70
-     - 120.08
+   * - least step of the core current between neighbouring codes, at least half of the 60 uA LSB (transistors)
+     - at least 30
+     - 57.17
      - uA
      - met
 
-``signoff sim benches/crossings.toml bias --corner ss_cold_fast_passives --samples 0`` (exit 0, 32 s)
+``signoff sim benches/crossings.toml bias --corner ss_cold_fast_passives --samples 0`` (exit 0, 31 s)
 
 .. list-table::
    :header-rows: 1
@@ -295,21 +315,36 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - Status
    * - bias_en to the dummy current staying within 1 % of its final value (transistors)
      - at most 1000
-     - 501.38
+     - 467.49
      - ns
      - met
    * - iref pin voltage with bias_en low, above vss - 50 mV (transistors)
      - at least -50
-     - 0.00025488
+     - 17.079
      - mV
      - met
    * - vdd less the iref pin voltage with bias_en low (transistors)
      - at least 0
-     - 1080
+     - 1062.9
      - mV
      - met
+   * - iref pin less the diode voltage of the source's reference device, running; the pin diode is a copy of that device, whose gm/Id is at most 13.5 /V (ff_cold), so 0.7 mV holds the reference within 1 % (transistors)
+     - at least -0.7, at most 0.7
+     - -0.15925
+     - mV
+     - met
+   * - phase margin of the loop that holds the units' drain x at the reference's drain xr, opened across the cascode gate switch in both osc_en states (transistors)
+     - at least 45
+     - 83.647
+     - deg
+     - met
+   * - bias_en to x - xr staying within 5 mV of its final value, inside the sequencer's 1 us wait (transistors)
+     - at most 1000
+     - 465.17
+     - ns
+     - met
 
-``signoff sim benches/crossings.toml buffer --corner ss_cold_fast_passives --samples 0`` (exit 0, 5 s)
+``signoff sim benches/crossings.toml buffer --corner ss_cold_fast_passives --samples 0`` (exit 0, 4 s)
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +385,7 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - fF
      - met on the schematic
 
-``signoff sim benches/crossings.toml osc --corner ss_cold_fast_passives --samples 0`` (exit 0, 540 s)
+``signoff sim benches/crossings.toml osc --corner ss_cold_fast_passives --samples 0`` (exit 0, 147 s)
 
 .. list-table::
    :header-rows: 1
@@ -362,49 +397,54 @@ Slow transistors and cold with fast passives (ss, -40 C, 1.08 V, res and cap bcs
      - Status
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1
-     - 0.15935
+     - 0.2469
      - %
      - met on the schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150
-     - 14.439
+     - 15.388
      - ns
      - met on the schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300
-     - 176.11
+     - 154.93
      - mV
      - met on the schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40
-     - 6.0098
+     - 3.1987
      - MHz/V
      - met on the schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2
-     - 1.7256
+     - 1.583
      - mA
      - met on the schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80
-     - 100.35
+     - 95.57
      - %
+     - met on the schematic
+   * - peak gate amplitude at the nominal DAC code and the bank code nearest 2.40 GHz, within 10 % of the 150 mV design target (transistors)
+     - at least 135, at most 165
+     - 154.93
+     - mV
      - met on the schematic
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25
-     - 8.225
+     - 8.3358
      - %
      - met on the schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25
-     - 0.91417
+     - 0.81583
      - %
      - met on the schematic
 
 Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
 -------------------------------------------------------------------------------
 
-``signoff sim benches/crossings.toml core_op --corner ff_hot_slow_passives --samples 0`` (exit 0, 54 s)
+``signoff sim benches/crossings.toml core_op --corner ff_hot_slow_passives --samples 0`` (exit 0, 22 s)
 
 .. list-table::
    :header-rows: 1
@@ -416,26 +456,26 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - Status
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.4693
+     - 1.3727
      - 
      - met on the schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6
-     - 14.071
+     - 9.8904
      - GHz
      - met on the schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
-     - 1.4319
+     - 0.85658
      - 
      - met on the schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5
-     - 0.53056
+     - 1.1934
      - %
      - met on the schematic
 
-``signoff sim benches/crossings.toml bank --corner ff_hot_slow_passives --samples 0`` (exit 0, 167 s)
+``signoff sim benches/crossings.toml bank --corner ff_hot_slow_passives --samples 0`` (exit 0, 31 s)
 
 .. list-table::
    :header-rows: 1
@@ -447,7 +487,7 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - Status
    * - largest frequency step between neighbouring bank codes, from the small-signal network (transistors)
      - at most 1.6
-     - 1.5275
+     - 1.5406
      - %
      - met on the schematic
    * - least Q of the bank between tank_g and tank_d at 2.4 GHz over codes 1 to 7 (transistors)
@@ -461,7 +501,7 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - 
      - met on the schematic
 
-``signoff sim benches/crossings.toml dac --corner ff_hot_slow_passives --samples 0`` (exit 1, 5 s)
+``signoff sim benches/crossings.toml dac --corner ff_hot_slow_passives --samples 0`` (exit 0, 5 s)
 
 .. list-table::
    :header-rows: 1
@@ -471,18 +511,18 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - Value
      - Unit
      - Status
-   * - core current at DAC code 8 from the 20 uA reference, 1160 uA within 5 % (transistors)
-     - at least 1102, at most 1218
-     - 1247.5
+   * - core current at DAC code 8 from the 20 uA reference, 1020 uA within 5 % (transistors)
+     - at least 969, at most 1071
+     - 1026.7
      - uA
-     - missed
-   * - least step of the core current between neighbouring codes, at least half of the 140 uA LSB (transistors)
-     - at least 70
-     - 136.8
+     - met
+   * - least step of the core current between neighbouring codes, at least half of the 60 uA LSB (transistors)
+     - at least 30
+     - 54.163
      - uA
      - met
 
-``signoff sim benches/crossings.toml bias --corner ff_hot_slow_passives --samples 0`` (exit 0, 31 s)
+``signoff sim benches/crossings.toml bias --corner ff_hot_slow_passives --samples 0`` (exit 0, 30 s)
 
 .. list-table::
    :header-rows: 1
@@ -494,18 +534,33 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - Status
    * - bias_en to the dummy current staying within 1 % of its final value (transistors)
      - at most 1000
-     - 279.71
+     - 462.88
      - ns
      - met
    * - iref pin voltage with bias_en low, above vss - 50 mV (transistors)
      - at least -50
-     - 2.6124
+     - 12.967
      - mV
      - met
    * - vdd less the iref pin voltage with bias_en low (transistors)
      - at least 0
-     - 1317.4
+     - 1307
      - mV
+     - met
+   * - iref pin less the diode voltage of the source's reference device, running; the pin diode is a copy of that device, whose gm/Id is at most 13.5 /V (ff_cold), so 0.7 mV holds the reference within 1 % (transistors)
+     - at least -0.7, at most 0.7
+     - 0.30885
+     - mV
+     - met
+   * - phase margin of the loop that holds the units' drain x at the reference's drain xr, opened across the cascode gate switch in both osc_en states (transistors)
+     - at least 45
+     - 77.404
+     - deg
+     - met
+   * - bias_en to x - xr staying within 5 mV of its final value, inside the sequencer's 1 us wait (transistors)
+     - at most 1000
+     - 360.58
+     - ns
      - met
 
 ``signoff sim benches/crossings.toml buffer --corner ff_hot_slow_passives --samples 0`` (exit 1, 5 s)
@@ -549,7 +604,7 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - fF
      - met on the schematic
 
-``signoff sim benches/crossings.toml osc --corner ff_hot_slow_passives --samples 0`` (exit 0, 542 s)
+``signoff sim benches/crossings.toml osc --corner ff_hot_slow_passives --samples 0`` (exit 0, 131 s)
 
 .. list-table::
    :header-rows: 1
@@ -561,49 +616,54 @@ Fast transistors and hot with slow passives (ff, 85 C, 1.32 V, res and cap wcs)
      - Status
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1
-     - 0.48255
+     - 0.65254
      - %
      - met on the schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150
-     - 12.207
+     - 18.009
      - ns
      - met on the schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300
-     - 192.93
+     - 148.59
      - mV
      - met on the schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40
-     - 24.758
+     - 4.9087
      - MHz/V
      - met on the schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2
-     - 2.45
+     - 2.2758
      - mA
      - met on the schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80
-     - 102.4
+     - 101.98
      - %
+     - met on the schematic
+   * - peak gate amplitude at the nominal DAC code and the bank code nearest 2.40 GHz, within 10 % of the 150 mV design target (transistors)
+     - at least 135, at most 165
+     - 148.59
+     - mV
      - met on the schematic
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25
-     - 0.56958
+     - 1.0558
      - %
      - met on the schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25
-     - 8.8904
+     - 8.5179
      - %
      - met on the schematic
 
 Ss_hot with every extracted wire resistance of osc_core times 1.32, the high metal corner at 85 C
 -------------------------------------------------------------------------------------------------
 
-``WIRE_SCALE=1.32 signoff sim benches/crossings.toml core_op --corner ss_hot --samples 0`` (exit 0, 83 s)
+``WIRE_SCALE=1.32 signoff sim benches/crossings.toml core_op --corner ss_hot --samples 0`` (exit 0, 23 s)
 
 .. list-table::
    :header-rows: 1
@@ -615,26 +675,26 @@ Ss_hot with every extracted wire resistance of osc_core times 1.32, the high met
      - Status
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.3975
+     - 1.3598
      - 
      - met on the schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6
-     - 14.07
+     - 10.391
      - GHz
      - met on the schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
-     - 1.3118
+     - 0.83054
      - 
      - met on the schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5
-     - 0.28153
+     - 0.081837
      - %
      - met on the schematic
 
-``WIRE_SCALE=1.32 signoff sim benches/crossings.toml osc --corner ss_hot --samples 0`` (exit 0, 505 s)
+``WIRE_SCALE=1.32 signoff sim benches/crossings.toml osc --corner ss_hot --samples 0`` (exit 0, 133 s)
 
 .. list-table::
    :header-rows: 1
@@ -646,41 +706,46 @@ Ss_hot with every extracted wire resistance of osc_core times 1.32, the high met
      - Status
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1
-     - 0.31889
+     - 0.7747
      - %
      - met on the schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150
-     - 18.698
+     - 22.68
      - ns
      - met on the schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300
-     - 170.01
+     - 136.06
      - mV
      - met on the schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40
-     - 9.7154
+     - 5.0942
      - MHz/V
      - met on the schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2
-     - 1.7539
+     - 1.5654
      - mA
      - met on the schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80
-     - 94.55
+     - 86.655
      - %
+     - met on the schematic
+   * - peak gate amplitude at the nominal DAC code and the bank code nearest 2.40 GHz, within 10 % of the 150 mV design target (transistors)
+     - at least 135, at most 165
+     - 136.06
+     - mV
      - met on the schematic
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25
-     - 0.47042
+     - 0.94208
      - %
      - met on the schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25
-     - 8.845
+     - 8.48
      - %
      - met on the schematic

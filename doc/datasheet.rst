@@ -29,28 +29,28 @@ Figures
      - Bench and netlist
    * - distance of f0 from 2.40 GHz at the bank code nearest to it (transistors)
      - at most 1 %
-     - 0.2355
-     - 0.381
-     - 0.3403
-     - 0.09897
+     - 0.0292
+     - 0.7129
+     - 0.7858
+     - 0.1809
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
    * - osc_en to 90 % of the final gate amplitude, bias settled beforehand (transistors)
      - at most 150 ns
-     - 13.89
-     - 17.57
-     - 13.44
-     - 10.95
+     - 16.23
+     - 21.15
+     - 14.71
+     - 14.12
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
    * - peak gate amplitude at the nominal DAC code and the bank code of the frequency row (transistors)
      - at least 100, at most 300 mV
-     - 186.9
-     - 175.5
-     - 182.6
-     - 196.3
+     - 157.5
+     - 141.2
+     - 154.9
+     - 165.8
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
@@ -60,30 +60,30 @@ Figures
      - 
      - 
      - 
-     - 174.4 to 192.7
+     - 147.6 to 165.3
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
    * - phase noise at 1 MHz offset, an estimate built from ngspice .noise (model)
      - at most -108 dBc/Hz
-     - -115.4
-     - -114.2
-     - -116.6
-     - -116.9
+     - -115.3
+     - -113.9
+     - -116.5
+     - -116.7
      - 
      - model
      - model: Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic
    * - magnitude of the frequency change over 1.08 to 1.32 V, divided by 0.24 V (transistors)
      - at most 40 MHz/V
-     - 12.53
-     - 10.35
-     - 8.777
-     - 15.3
+     - 4.093
+     - 5.469
+     - 4.952
+     - 3.1
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
    * - mean supply current while running, buffer included (transistors)
      - at most 3.2 mA
-     - 2.077
+     - 1.912
      - 
      - 
      - 
@@ -92,16 +92,16 @@ Figures
      - osc: osc_core extracted, lo_buffer schematic
    * - model amplitude against the transistor amplitude at the same corner and codes
      - at most 15 %
-     - 11.8
-     - 10.62
-     - 9.369
-     - 11.67
+     - 3.048
+     - 4.933
+     - 3.245
+     - 2.048
      - 
      - model
      - model: Pierce equations fed by runs of osc_core and the leaves extracted, lo_buffer schematic
    * - LO peak-to-peak swing at the 100 fF load, as a share of the supply (transistors)
      - at least 80 %
-     - 103.9
+     - 103.5
      - 
      - 
      - 
@@ -110,10 +110,10 @@ Figures
      - osc: osc_core extracted, lo_buffer schematic
    * - LO swing of the whole IP run by its sequencer from reset, as a share of the supply (transistors and logic)
      - at least 80 %
-     - 103.2
-     - 94.61
-     - 102
-     - 102.6
+     - 103.1
+     - 88
+     - 100.8
+     - 102.3
      - 
      - extracted
      - system: osc_core extracted, lo_buffer schematic, pavpierce_seq in Icarus
@@ -164,7 +164,7 @@ Figures
      - seq_flow: pavpierce_seq routed in the stock OpenROAD flow
    * - phase noise at 1 MHz offset at typical (model)
      - at most -114 dBc/Hz (stretch)
-     - -115.4
+     - -115.3
      - 
      - 
      - 
@@ -177,15 +177,24 @@ Figures
      - 
      - 
      - 
-     - 2.554
+     - 1.791
      - extracted
      - dac: bias_dac and pierce_core extracted
+   * - peak gate amplitude at the nominal DAC code and the bank code nearest 2.40 GHz, within 10 % of the 150 mV design target (transistors)
+     - at least 135, at most 165 mV
+     - 157.5
+     - 
+     - 
+     - 
+     - 
+     - extracted
+     - osc: osc_core extracted, lo_buffer schematic
    * - bank code 0 above 2.40 GHz, so that extraction and the slow corners keep a code above the target (transistors)
      - at least 0.25 %
-     - 4.193
-     - 0.4925
-     - 0.4183
-     - 8.273
+     - 4.527
+     - 0.9608
+     - 0.8433
+     - 8.404
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
@@ -195,15 +204,15 @@ Figures
      - 
      - 
      - 
-     - 4.184 to 4.202
+     - 4.508 to 4.535
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
    * - bank code 7 below 2.40 GHz, so that the fast corner keeps a code below the target (transistors)
      - at least 0.25 %
-     - 5.145
-     - 8.838
-     - 8.922
-     - 0.9992
+     - 4.88
+     - 8.475
+     - 8.592
+     - 0.8875
      - 
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
@@ -213,75 +222,102 @@ Figures
      - 
      - 
      - 
-     - 5.133 to 5.153
+     - 4.875 to 4.897
      - extracted
      - osc: osc_core extracted, lo_buffer schematic
-   * - core current at DAC code 8 from the 20 uA reference, 1160 uA within 5 % (transistors)
-     - at least 1102, at most 1218 uA
-     - 1187
-     - 1152
-     - 1112
-     - 1202
+   * - core current at DAC code 8 from the 20 uA reference, 1020 uA within 5 % (transistors)
+     - at least 969, at most 1071 uA
+     - 1020
+     - 1000
+     - 995.4
+     - 1032
      - 
      - extracted
      - dac: bias_dac and pierce_core extracted
-   * - least step of the core current between neighbouring codes, at least half of the 140 uA LSB (transistors)
-     - at least 70 uA
-     - 138.4
-     - 121.8
-     - 119.3
-     - 142
+   * - least step of the core current between neighbouring codes, at least half of the 60 uA LSB (transistors)
+     - at least 30 uA
+     - 59.78
+     - 56.41
+     - 57.16
+     - 60.49
      - 
      - extracted
      - dac: bias_dac and pierce_core extracted
    * - bias_en to the dummy current staying within 1 % of its final value (transistors)
      - at most 1000 ns
-     - 444.4
-     - 598.7
-     - 618.8
-     - 348.5
+     - 422.6
+     - 499.2
+     - 509
+     - 371.2
      - 
      - extracted
      - bias: bias_dac and pierce_core extracted
    * - iref pin voltage with bias_en low, above vss - 50 mV (transistors)
      - at least -50 mV
-     - 0.08135
-     - 0.272
-     - 0.0002549
-     - 0.008746
+     - 13.46
+     - 18.66
+     - 17.07
+     - 10.86
      - 
      - extracted
      - bias: bias_dac and pierce_core extracted
    * - vdd less the iref pin voltage with bias_en low (transistors)
      - at least 0 mV
-     - 1200
-     - 1080
-     - 1080
-     - 1320
+     - 1187
+     - 1061
+     - 1063
+     - 1309
+     - 
+     - extracted
+     - bias: bias_dac and pierce_core extracted
+   * - iref pin less the diode voltage of the source's reference device, running; the pin diode is a copy of that device, whose gm/Id is at most 13.5 /V (ff_cold), so 0.7 mV holds the reference within 1 % (transistors)
+     - at least -0.7, at most 0.7 mV
+     - 0.06158
+     - -0.1133
+     - -0.1592
+     - 0.1571
+     - 
+     - extracted
+     - bias: bias_dac and pierce_core extracted
+   * - phase margin of the loop that holds the units' drain x at the reference's drain xr, opened across the cascode gate switch in both osc_en states (transistors)
+     - at least 45 deg
+     - 77.31
+     - 118.3
+     - 86.14
+     - 71.71
+     - 
+     - extracted
+     - bias: bias_dac and pierce_core extracted
+   * - bias_en to x - xr staying within 5 mV of its final value, inside the sequencer's 1 us wait (transistors)
+     - at most 1000 ns
+     - 400.8
+     - 494.7
+     - 551.6
+     - 335.5
      - 
      - extracted
      - bias: bias_dac and pierce_core extracted
    * - small-signal gm of M1 over the tank's Gmcrit at the bank code nearest 2.40 GHz (transistors)
      - at least 1.35
-     - 1.51
-     - 1.431
-     - 1.655
-     - 1.637
+     - 1.497
+     - 1.39
+     - 1.647
+     - 1.62
      - 
      - extracted
      - core_op: osc_core extracted, lo_buffer schematic
    * - unity-gain frequency of M1 at its bias, at least 4 f0 (transistors)
      - at least 9.6 GHz
-     - 14.7
-     - 14.09
-     - 15.36
-     - 15.17
+     - 10.73
+     - 10.4
+     - 11.64
+     - 11.07
      - 
      - extracted
      - core_op: osc_core extracted, lo_buffer schematic
    * - inversion coefficient of M1 at the nominal current (transistors)
      - at most 2
-     - 1.363
+     - 0.8509
      - 
      - 
      - 
@@ -290,28 +326,28 @@ Figures
      - core_op: osc_core extracted, lo_buffer schematic
    * - difference of the gate-side and drain-side tank capacitances, C1 and C2 with every parasitic (transistors)
      - at most 5 %
-     - 0.1457
-     - 0.05633
-     - 0.3072
-     - 0.2625
+     - 0.393
+     - 0.1451
+     - 0.6075
+     - 0.6732
      - 
      - extracted
      - core_op: osc_core extracted, lo_buffer schematic
    * - rise of (1 + gamma) at 2.4 GHz when the DAC is steered into the core and the buffer attached (transistors)
      - at most 1 dB
-     - **1.373**
-     - **1.378**
-     - **1.363**
-     - **1.397**
+     - **1.271**
+     - **1.268**
+     - **1.227**
+     - **1.285**
      - 
      - extracted
      - core_noise: the leaves extracted, lo_buffer schematic
    * - largest frequency step between neighbouring bank codes, from the small-signal network (transistors)
      - at most 1.6 %
-     - 1.444
-     - 1.505
-     - 1.507
-     - 1.369
+     - 1.451
+     - 1.517
+     - 1.518
+     - 1.371
      - 
      - extracted
      - bank: cap_bank and osc_core extracted, lo_buffer schematic
@@ -389,7 +425,7 @@ Figures
      - buffer: lo_buffer schematic
    * - farthest distance from any part of N+ active outside NWell to a contacted substrate tie, worst drawn cell (layout)
      - at most 20 um
-     - 7.403
+     - 8.932
      - 
      - 
      - 
@@ -421,94 +457,166 @@ The model bench feeds the Pierce equations from block runs of the extracted osc_
      - ff_cold
    * - bank code nearest 2.40 GHz in the model's network
      - 3
-     - 0
-     - 0
+     - 1
+     - 1
      - 6
    * - f0 of the network at that code (MHz)
-     - 2396.8
-     - 2411.8
-     - 2410.0
-     - 2404.2
+     - 2404.0
+     - 2386.3
+     - 2383.5
+     - 2407.0
    * - Gmcrit of the network (mS)
-     - 10.968
-     - 10.755
-     - 10.573
-     - 10.954
+     - 10.886
+     - 11.006
+     - 10.887
+     - 10.909
+   * - Gmcrit with M1's gds taken out of G2 (mS)
+     - 9.659
+     - 9.852
+     - 9.922
+     - 9.712
+   * - drain to gate amplitude ratio k of the network
+     - 1.063
+     - 1.050
+     - 1.055
+     - 1.081
    * - weak-inversion slope factor n0
-     - 1.382
-     - 1.246
+     - 1.384
+     - 1.248
      - 1.285
-     - 1.494
+     - 1.495
    * - n_eff = Ib / (gm UT)
-     - 2.772
-     - 2.411
-     - 3.139
-     - 3.339
+     - 2.419
+     - 2.109
+     - 2.751
+     - 2.904
    * - UT (mV)
      - 25.86
      - 30.86
      - 20.09
      - 20.09
    * - Icrit = Gmcrit n_eff UT (uA)
-     - 786.5
-     - 800.4
-     - 666.9
-     - 734.8
+     - 681.1
+     - 716.5
+     - 601.8
+     - 636.5
    * - chi at the model's amplitude
-     - 1.550
-     - 1.474
-     - 1.686
-     - 1.669
+     - 1.673
+     - 1.541
+     - 1.803
+     - 1.807
    * - effective tank Q
+     - 8.37
      - 8.33
      - 8.43
-     - 8.58
-     - 8.32
+     - 8.35
    * - gamma_eq with the DAC and buffer attached
-     - 1.525
-     - 1.509
-     - 1.494
-     - 1.530
+     - 1.436
+     - 1.419
+     - 1.421
+     - 1.454
    * - DAC's share of the drain noise (dB)
-     - 1.47
-     - 1.42
+     - 1.37
+     - 1.34
+     - 1.28
      - 1.40
-     - 1.50
-   * - gate amplitude, model on M1's transfer curve (mV)
-     - 164.8
-     - 156.7
-     - 165.4
-     - 173.3
+   * - gate amplitude, model on M1's Id(Vg, Vd) surface (mV)
+     - 162.2
+     - 148.1
+     - 159.8
+     - 169.1
    * - gate amplitude, Bessel ratio with n_eff (mV)
-     - 157.6
-     - 148.4
-     - 160.9
-     - 168.1
+     - 135.4
+     - 122.7
+     - 139.9
+     - 143.9
    * - gate amplitude, transistors (mV)
-     - 186.8
-     - 175.3
-     - 182.5
-     - 196.2
+     - 157.4
+     - 141.2
+     - 154.8
+     - 165.7
    * - model against transistors (%)
-     - -11.80
-     - -10.62
-     - -9.37
-     - -11.67
+     - +3.05
+     - +4.93
+     - +3.24
+     - +2.05
    * - phase noise at 1 MHz (dBc/Hz)
-     - -115.4
-     - -114.2
-     - -116.6
-     - -116.9
-   * - FoM (dBc/Hz)
-     - -179.3
-     - -179.7
-     - -182.5
-     - -179.0
+     - -115.3
+     - -113.9
+     - -116.5
+     - -116.7
+   * - FoM with the core's power, DAC current times vdd (dBc/Hz)
+     - -182.1
+     - -181.1
+     - -183.7
+     - -183.0
+   * - FoM with the running supply current times vdd (dBc/Hz)
+     - -179.4
+     - -179.2
+     - -181.7
+     - -179.6
    * - bench CPU time (s)
-     - 217
-     - 192
-     - 249
-     - 276
+     - 89
+     - 64
+     - 87
+     - 79
+
+DAC code at tt
+--------------
+
+A radio that needs more phase-noise margin can run a higher DAC code. The transistor figures come from transients of the extracted osc_core at the bank code nearest 2.40 GHz (model bench, code 8 in the signoff run, the others from ``make amplitude-sweep``), and phase noise and FoM from the model with each code's own drain noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - code 7
+     - code 8
+     - code 10
+     - code 12
+     - code 15
+   * - core current, DAC output (uA)
+     - 960
+     - 1020
+     - 1139
+     - 1259
+     - 1437
+   * - gate amplitude, transistors (mV)
+     - 144.9
+     - 157.4
+     - 181.3
+     - 203.9
+     - 234.9
+   * - gate amplitude, model (mV)
+     - 149.5
+     - 162.2
+     - 186.9
+     - 210.6
+     - 244.1
+   * - running supply current, buffer included (mA)
+     - 1.855
+     - 1.911
+     - 2.023
+     - 2.136
+     - 2.305
+   * - phase noise at 1 MHz, model (dBc/Hz)
+     - -114.6
+     - -115.3
+     - -116.6
+     - -117.6
+     - -118.9
+   * - FoM with the core's power (dBc/Hz)
+     - -181.6
+     - -182.1
+     - -182.8
+     - -183.4
+     - -184.2
+   * - FoM with the running supply current (dBc/Hz)
+     - -178.8
+     - -179.4
+     - -180.3
+     - -181.2
+     - -182.1
 
 Ports
 -----
@@ -527,7 +635,7 @@ Ports
      - coil terminals, the gate and the drain of M1
    * - iref
      - analog in
-     - 20 uA drawn out of the pin by the radio's bias block
+     - 20 uA sourced into the pin by the radio's bias block, which ends in an on-chip NMOS diode
    * - bias_en
      - digital in
      - powers the reference, filter and DAC, whose current flows into a dummy
@@ -536,7 +644,7 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 140 uA over a 40 uA base, nominal code 8 (1160 uA)
+     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA)
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step
@@ -557,7 +665,7 @@ Modes and sequence
    * - off
      - 0
      - 0
-     - gate line and cascode bias at vdd, iref branch open, leakage only
+     - gate line at vdd, cascode bias and iref pin held at vss, leakage only
    * - bias
      - 1
      - 0
@@ -573,7 +681,7 @@ Modes and sequence
 
 The sequencer pavpierce_seq runs on the 32 MHz reference clock with an asynchronous active-low reset. When run is
 asserted it raises bias_en at the next edge, osc_en 32 cycles later (1000 ns, against the bias bench's
-slowest settling of 618.8 ns) and ready 5 cycles after that (156 ns, against the start-up row's
+slowest settling of 509.0 ns) and ready 5 cycles after that (156 ns, against the start-up row's
 150 ns). When run falls, osc_en and ready fall at the next edge and bias_en one cycle later.
 
 Drawn blocks
@@ -598,16 +706,16 @@ Each drawn cell is signed off alone by ``signoff run signoff/CELL.toml`` (kind a
      - pass
      - distance from 2.40 GHz of the drawn core's small-signal oscillation at the nominal DAC code and the bank code nearest it, with the coil and the LO buffer's measured input load (extracted)
      - at most 1 %
-     - 0.5525
-     - 30556
+     - 0.6179
+     - 30491
    * - pierce_core
      - PASS
      - pass
      - pass
-     - transconductance of the drawn core at 1.16 mA and 2.4 GHz, from its two-port Y (extracted)
+     - transconductance of the drawn core at 1.02 mA and 2.4 GHz, from its two-port Y (extracted)
      - at least 14 mS
      - 16.01
-     - 5935
+     - 5813
    * - cap_bank
      - PASS
      - pass
@@ -620,17 +728,17 @@ Each drawn cell is signed off alone by ``signoff run signoff/CELL.toml`` (kind a
      - PASS
      - pass
      - pass
-     - core current of the drawn DAC at code 8 into the core's drain voltage, 1160 uA within 5 % (extracted)
-     - at least 1102, at most 1218 uA
-     - 1112
-     - 10985
+     - core current of the drawn DAC at code 8 into the core's drain voltage, 1020 uA within 5 % (extracted)
+     - at least 969, at most 1071 uA
+     - 995.4
+     - 10989
 
 Porting note, in short
 ----------------------
 
-pavpierce takes its bias from the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), with Icrit = Gmcrit n UT and x = V / (n UT), as in "Low-power radio design for the IoT", Exercise 10, Problem 1. The worked example assumes a device in weak inversion with a slope factor n = 1.3, a noise factor gamma = 1.2 and UT = 25.87 mV. In sg13_lv at 2.4 GHz the weak-inversion slope factor n0 is close to the example's (1.25 to 1.49), but M1 is biased at an inversion coefficient of 1.36, where n_eff = Ib / (gm UT) is 2.4 to 3.3 and replaces n. M1 alone has a gamma near 0.8, while the drain noise with the DAC and buffer attached gives a gamma_eq near 1.5. UT holds at 27 C only, and the tank's effective Q is 8.3 to 8.6 against the coil's 10. The sections below give each figure per corner, and why M1 does not sit in weak inversion.
+pavpierce takes its bias from the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), with Icrit = Gmcrit n UT and x = V / (n UT), as in "Low-power radio design for the IoT", Exercise 10, Problem 1. The worked example assumes a device in weak inversion with a slope factor n = 1.3, a noise factor gamma = 1.2 and UT = 25.87 mV. In sg13_lv at 2.4 GHz the weak-inversion slope factor n0 is close to the example's (1.25 to 1.49), but M1 is biased at an inversion coefficient of 0.85, where n_eff = Ib / (gm UT) is 2.1 to 2.9 and replaces n. M1 alone has a gamma near 0.8, while the drain noise with the DAC and buffer attached gives a gamma_eq near 1.4. UT holds at 27 C only, and the tank's effective Q is 8.3 to 8.4 against the coil's 10. The sections below give each figure per corner, and why M1 does not sit in weak inversion.
 
-Every figure below comes from the model bench (``signoff sim signoff/pavpierce.toml model --corner CORNER``) on osc_core extracted with wire resistance, beside the drawn pierce_core, cap_bank and bias_dac and the lo_buffer schematic, unless the text names another bench. The slope factor n0 is read from the bench's .dc sweep of the drawn pierce_core, as the least value of 1 / (UT dln(Id)/dVg) where the drain current lies between 1e-5 and 1e-3 of the bias current (IC of about 1e-5 to 1e-3).
+Every figure below comes from the model bench (``signoff sim signoff/pavpierce.toml model --corner CORNER``) on osc_core extracted with wire resistance, beside the drawn pierce_core, cap_bank and bias_dac and the lo_buffer schematic, unless the text names another bench. The figures are those of the model bench in the CI run of the README's results (`signoff run`). These are model figures, except the transistors' amplitude, which is extracted. The slope factor n0 is read from the bench's .dc sweep of the drawn pierce_core at the operating drain voltage, as the least value of 1 / (UT dln(Id)/dVg) where the drain current lies between 1e-5 and 1e-3 of the bias current (IC of about 1e-5 to 1e-3).
 
 The whole note is doc/porting.rst.
 
@@ -647,7 +755,7 @@ Curves
 
 .. figure:: plots/amplitude_code.png
 
-   Peak gate amplitude against DAC code at tt: the model on M1's own transfer curve (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
+   Peak gate amplitude against DAC code at tt: the model on M1's own Id(Vg, Vd) surface (model bench) and the transistors' transient at codes 7, 8, 10, 12 and 15 (make amplitude-sweep), both on the extracted osc_core.
 
 .. figure:: plots/phase_noise.png
 
@@ -666,7 +774,7 @@ The run's verdict was OPEN. Only SIGNOFF PASS signs the IP off.
 - Check liberty did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
 - Check arcs did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
 - Check reference did not apply: no Liberty is given, and [[spec]] rows judge the model: pavpierce is an LC oscillator with no library cells; its [[spec]] rows judge transistor benches, the behavioural model and the sequencer's bench and flow.
-- spec: core_dac_noise fail: 1.39722 dB (at most 1) at ff_cold; 4 values from 1.3632 to 1.3972, 4 outside
+- spec: core_dac_noise fail: 1.28475 dB (at most 1) at ff_cold; 4 values from 1.227 to 1.2848, 4 outside
 - spec, note: lo_buffer: simulated from the SPICE netlist, with no layout extracted
 - spec, note: supply_current: the specification bounds the supply current at the typical corner only
 - spec, note: lo_output_typ: the whole circuit's function at the typical corner alone, beside the every-corner row lo_output
@@ -675,8 +783,9 @@ The run's verdict was OPEN. Only SIGNOFF PASS signs the IP off.
 - spec, note: sequencer_setup_slack: the flow script times its own slow and fast corners with a 5 % derate
 - spec, note: sequencer_hold_slack: the flow script times its own slow and fast corners with a 5 % derate
 - spec, note: sequencer_routing: the routed database is the same at every corner
-- spec, note: stretch row phase_noise_typ, met on the schematic: -115.368 dBc/Hz (at most -114) at tt
-- spec, note: stretch row dac_mismatch, met: 2.553737 % (at most 4) at tt, sigma of 30 samples
+- spec, note: stretch row phase_noise_typ, met on the schematic: -115.349 dBc/Hz (at most -114) at tt
+- spec, note: stretch row dac_mismatch, met: 1.790755 % (at most 4) at tt, sigma of 30 samples
+- spec, note: amp_target: the design targets 150 mV at the typical corner; the specification's amplitude row holds the other corners
 - spec, note: core_inversion: the inversion level is budgeted at the typical corner, where the sEKV specific current of 708 nA per square applies
 - spec, note: buffer_current: the buffer's current is budgeted at the typical corner, as the supply current row is
 - spec, note: lu_b_reach: the reach is drawn geometry and is the same at every corner, so it is measured once
@@ -688,9 +797,9 @@ The run's verdict was OPEN. Only SIGNOFF PASS signs the IP off.
 
 Open items of ``signoff/pending``, each with its reason:
 
-- ``pavpierce:spec:core_dac_noise``: 1.36 to 1.40 dB at every corner on the extracted leaves (worst 1.397 dB at ff_cold; 1.32 to 1.36 dB on the schematic) against 1 dB, after three recorded attempts (doc/failures.rst, Bias DAC): the DAC, bank and buffer add 1.8e-22 A2/Hz at 2.4 GHz to M1's own 2.3e-22 (core_noise, tt), 1.66e-22 of it from the DAC (a .noise breakdown outside the benches), and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees, while the two PMOS of the stack have 0.51 V between them at ss_cold; out of reach in this architecture
-- ``crossing_ib_nominal``: the DAC's code-8 current is 1247.5 uA at ff, 85 C, 1.32 V with slow passives, 7.5 % above 1160 uA against the own row ib_nominal's 5 % (dac, extracted bias_dac, make crossings); it is 1212.8 uA at ff, 85 C, 1.08 V and 1202.1 uA at ff_cold, so the excess grows with supply and temperature at the fast corner (its cause is not analysed yet); the oscillator there keeps 192.9 mV of gate amplitude and 2.45 mA (osc), inside their rows; the DAC is not mended yet
-- ``layout_lu_b``: tool: the kit's KLayout deck keeps as LU.b only the N+ active in PWell that does not interact with the ties grown by 20 um, so it leaves out an N+ area of which one part lies within 20 um of a tie and another beyond (a 40 um NMOS strip tied at one end passes it with 39.5 um of N+ out of reach); the own bench layout_rules measures every part of N+ active outside NWell against the contacted ties, and its row lu_b_reach holds the farthest to 20 um
+- ``pavpierce:spec:core_dac_noise``: 1.28 to 1.40 dB at every corner on the extracted osc_core as the model bench reads it (worst 1.400 dB at ff_cold), and 1.23 to 1.28 dB on the extracted leaves in core_noise, the row's bench (worst 1.285 dB at ff_cold), against 1 dB, after three recorded attempts (doc/failures.rst, Bias DAC), and the redesigned DAC did not raise it: the DAC, bank and buffer add 1.68e-22 A2/Hz at 2.4 GHz to M1's own 2.16e-22 (core_noise, tt, extracted leaves), and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees, while the two PMOS of the stack have about 0.5 V between them at ss_cold; out of reach in this architecture
+- ``crossing_gm_margin``: core_op gives gm/Gmcrit 1.340 at ff, 85 C, 1.08 V with fast passives against the own row core_gm_margin's 1.35 (make crossings, osc_core extracted with wire resistance); the oscillator there meets every osc row (142.3 mV, start-up 19.8 ns); a wider M1 would lose fT, 9.81 GHz there, so the mend is more current (a base of 28 units, about 1.36 estimated), not made yet
+- ``layout_lu_b``: tool: the kit's KLayout deck keeps as LU.b only the N+ active in PWell that does not interact with the ties grown by 20 um, so it leaves out an N+ area of which one part lies within 20 um of a tie and another beyond (a 40 um NMOS strip tied at one end passes it, although its far 20 um lies out of reach); the own bench layout_rules measures every part of N+ active outside NWell against the contacted ties, and its row lu_b_reach holds the farthest to 20 um
 - ``layout_wide_metal``: tool: the kit's deck, which signoff's drc runs, misses the spacing between two wide lines: its M2.e passes two 2 um Metal2 lines 0.22 um apart over 10 um while it flags a 2 um and a 0.3 um line at the same gap (run_drc.py --table=metaln on a test cell), so a wide line drawn 0.22 um from a wide neighbour passes drc; the own bench layout_rules measures the wide-line spacing as the specification states it (0.22, 0.24, 0.6 and 5 um) and its row wide_metal stands in
 - ``varactor_tune``: the fine varactor tune follows once the specification is met
 - ``cross_coupled``: the complementary cross-coupled variant follows once the specification is met

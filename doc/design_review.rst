@@ -39,7 +39,7 @@ Findings
      - Waiting for a 200 kHz filter from reset makes the system transient 12 to 19 times too long for the CPU budget.
      - Misses the CI time, risks a time-out
      - The filter's rppd is bypassed while osc_en is low, so the gate line settles through the reference diode and osc_en opens onto a charged filter.
-     - bias bench, row bias_settling (at most 1 us) at every corner; every bench prints its CPU time. The system bench runs from reset at every corner with no step cap below 2 ns while the bias settles and prints its time points and CPU time (7,084 to 12,662 points, 257 to 618 s on the extracted osc_core), and pavpierce_seq's SETTLE of 32 cycles (1.0 us) covers the bias bench's slowest settling.
+     - bias bench, row bias_settling (at most 1 us) at every corner; every bench prints its CPU time. The system bench runs from reset at every corner with no step cap below 2 ns while the bias settles and prints its time points and CPU time (6,588 to 12,101 points, 63 to 128 s on the extracted osc_core with KLU, CI run), and pavpierce_seq's SETTLE of 32 cycles (1.0 us) covers the bias bench's slowest settling and the regulation loop's start-up.
    * - DR-6
      - An ideal 20 uA sink with the iref branch open drives the pin far below ground and can stop the run.
      - Breaks a bench

@@ -331,4 +331,7 @@ Corner crossings
 ----------------
 
 DAC current high at fast transistors, 85 C and 1.32 V
-   At the crossing of ff, 85 C and 1.32 V with slow passives, the drawn DAC gave 1247.5 uA at code 8, 7.5 % above 1160 uA against the own row's 5 % (dac, make crossings). It gives 1212.8 uA at ff, 85 C and 1.08 V and 1202.1 uA at ff_cold, so the error grows with supply and temperature at the fast corner. The cause is not analysed yet, and no fix is made. The case is listed in signoff/pending, and the oscillator there meets its rows (192.9 mV, 2.45 mA).
+   At the crossing of ff, 85 C and 1.32 V with slow passives, the first drawn DAC gave 1247.5 uA at code 8, 7.5 % above its 1160 uA against the own row's 5 % (dac, make crossings). The iref pin sat 133 mV above the bench sink's diode voltage there, and the reference's cascode was in triode. The DAC was redesigned (iref turned round into a matched NMOS diode, and the units' drain regulated to the reference's), and code 8 now gives 1016.0 to 1026.7 uA at the three crossings against 1020 uA (dac, make crossings).
+
+gm margin short at fast transistors, 85 C and 1.08 V
+   With M1 at 220 um and 1020 uA, core_op gives gm/Gmcrit 1.340 at ff, 85 C, 1.08 V with fast passives, against the 1.35 of core_gm_margin, and fT 9.81 GHz there (make crossings). The oscillator there meets every osc row (142.3 mV, start-up 19.8 ns). A wider M1 would lose fT, which is closest to its 9.6 GHz floor at that crossing, so the mend would be more current: a base of 28 units (1040 uA) is estimated from the slope of gm with current to give about 1.36 there, at about 4 mV more amplitude at tt, where amp_target allows 165 mV. It is not made, and the case is listed in signoff/pending.

@@ -134,7 +134,7 @@ The Bessel ratio treats M1 as an exponential device with its drain held. The dra
 
 **Cap bank.** Three binary units, each a pair of cap_cmim (9.19, 12.93 and 18.24 um square) mirrored about the axis between the tank lines, with an NMOS switch (64, 128 and 256 um in 9, 13 and 17 fingers) between them on that axis. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.37 to 1.51 % of f0 over the corners, and the bank's least Q is 75.5 at ss_hot (bank, extracted cap_bank in the extracted osc_core, CI run).
 
-**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row of 75 fingers with a shorted dummy at each end: the reference in the middle, 3, 6, 12 and 24 units gate-switched by dac[0] to dac[3], and an always-on base of 27 units behind a switch of its own on bias_en. Code 8 is 51 units, 1020 uA from a 20 uA reference, and the LSB of 60 uA is 5.9 % of it. The radio's block sources iref into the pin, which ends in an NMOS diode (24 um by 3 um in two fingers) that copies the block's own reference device, so the pin sits at that device's diode voltage (within 0.16 mV at every corner, bias bench). A matched NMOS mirror with a cascode draws the PMOS reference's current, and a switch holds the pin at vss while bias_en is low. The reference's cascode is biased apart from a narrow diode, which keeps 30 mV or more above saturation across the reference at every corner, and an error amplifier holds the units' common drain x at the reference's drain xr by driving the steering cascodes' gate. The 4.4 pF cap_cmim on that gate grounds it at 2.4 GHz and sets the loop's dominant pole (phase margin 71.7 to 118.3 deg, loop settled 335 to 552 ns after bias_en, bias bench). A 230 kohm rppd and 5.2 pF cap_cmim filter the gate line, bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density. The DAC's noise at 2.4 GHz raises the drain noise by 1.23 to 1.28 dB on the extracted leaves and 1.28 to 1.40 dB on the extracted osc_core (core_noise and model, CI run, see Open items). The schematic is written by `scripts/bias_dac_schematic.py` from its device table.
+**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row of 76 fingers with a shorted dummy at each end: the reference in the middle, 3, 6, 12 and 24 units gate-switched by dac[0] to dac[3], and an always-on base of 27 units behind a switch of its own on bias_en. Code 8 is 51 units, 1020 uA from a 20 uA reference, and the LSB of 60 uA is 5.9 % of it. The radio's block sources iref into the pin, which ends in an NMOS diode (24 um by 3 um in two fingers) that copies the block's own reference device, so the pin sits at that device's diode voltage (within 0.16 mV at every corner, bias bench). A matched NMOS mirror with a cascode draws the PMOS reference's current, and a switch holds the pin at vss while bias_en is low. The reference's cascode is biased apart from a narrow diode, which keeps 30 mV or more above saturation across the reference at every corner, and an error amplifier holds the units' common drain x at the reference's drain xr by driving the steering cascodes' gate. The 4.4 pF cap_cmim on that gate grounds it at 2.4 GHz and sets the loop's dominant pole (phase margin 71.7 to 118.3 deg, loop settled 335 to 552 ns after bias_en, bias bench). A 230 kohm rppd and 5.2 pF cap_cmim filter the gate line, bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density. The DAC's noise at 2.4 GHz raises the drain noise by 1.23 to 1.28 dB on the extracted leaves and 1.28 to 1.40 dB on the extracted osc_core (core_noise and model, CI run, see Open items). The schematic is written by `scripts/bias_dac_schematic.py` from its device table.
 
 **LO buffer.** Two 38 fF cap_cmim couple tank_d separately into the NMOS and PMOS gates of stage 1. A divider from osc_en sets the NMOS gate at two thirds of osc_en, and the PMOS self-biases through a 52 kohm rppd, so that stage 1 keeps its gain at 1.08 V where VTn + |VTp| is close to vdd. Stage 2 is AC-coupled and self-biased at its own trip point, and stage 3 drives lo. osc_en low leaves the buffer with leakage only and lo at vss. The buffer loads the tank with 32.8 fF and 137 uS at tt (buffer, schematic, CI run).
 
@@ -222,7 +222,7 @@ Each drawn cell is a short Magic script, `layout/CELL.tcl`, that places the kit'
 
 osc_core places the three leaves on one axis. The tank lines run on TopMetal2 over the bank's edges to the core's C1 and C2 plates and up to the coil terminals tank_g and tank_d at the top edge, with vss between them on a spine through every leaf. The loop from the coil terminals through M1 and C1, C2 to the vss return is budgeted at 0.15 ohm as extracted, and core_op's gm/Gmcrit row runs on the extracted netlist, so it sees the lines. The bank's code pins run on Metal2 tracks of 1 um pitch to columns on the left edge, and every digital pin, iref and vdd leave at the bottom edge.
 
-bias_dac is 119.5 um by 92 um with its origin at the bottom edge on the stack's axis. The unit row of 75 fingers runs across the middle, with its gate buses below it and the vdd and x buses above, the bits and the base spread evenly over each half and mirrored about the reference. The iref mirror row (12 um by 3 um fingers), the error amplifier and the bias diodes lie below the row, and the switches along the bottom edge. The filter resistor runs as ten 45 um segments above the row at the left, the dummy NMOS (five 44 um fingers) above it, and the steering pair at the top right. The eight MIM capacitors cover the row and the lower half, with vdd on their top plates, and every NMOS has its own substrate-tie ring. Nets reach their Metal3 tracks by Metal2 stubs, and the script packs nets whose stubs do not overlap onto one track. The layout extracts as 143 MOS (111 PMOS and 32 NMOS), 10 rppd and 8 cap_cmim, and the drawn DAC gives 995.4 to 1031.7 uA at code 8 over the four corners (dac_leaf, extracted, CI run).
+bias_dac is 119.5 um by 92 um with its origin at the bottom edge on the stack's axis. The unit row of 76 fingers runs across the middle, with its gate buses below it and the vdd and x buses above, the bits and the base spread evenly over each half and mirrored about the reference. The iref mirror row (12 um by 3 um fingers), the error amplifier and the bias diodes lie below the row, and the switches along the bottom edge. The filter resistor runs as ten 45 um segments above the row at the left, the dummy NMOS (five 44 um fingers) above it, and the steering pair at the top right. The eight MIM capacitors cover the row and the lower half, with vdd on their top plates, and every NMOS has its own substrate-tie ring. Nets reach their Metal3 tracks by Metal2 stubs, and the script packs nets whose stubs do not overlap onto one track. The layout extracts as 143 MOS (111 PMOS and 32 NMOS), 10 rppd and 8 cap_cmim, and the drawn DAC gives 995.4 to 1031.7 uA at code 8 over the four corners (dac_leaf, extracted, CI run).
 
 | Port | Layer | x (um) | y (um) |
 |---|---|---|---|
@@ -241,7 +241,7 @@ The project's own script `scripts/layout_rules.py` measures two of the specifica
 
 ## Corner crossings
 
-`make crossings` runs core_op, bank, dac, bias, buffer and osc outside CI at four crossings that the CI corners leave out: fast and hot at the low supply (ff, 85 C, 1.08 V), slow transistors and cold with fast passives, fast transistors and hot with slow passives, and ss_hot with every extracted wire resistance of osc_core scaled by 1.32, the high metal corner at 85 C. `doc/crossings.rst` records every figure, failures too, with the command that made it.
+`make crossings` runs core_op, bank, dac, bias, buffer and osc outside CI at four crossings that the CI corners leave out: fast and hot at the low supply (ff, 85 C, 1.08 V), slow transistors and cold with fast passives, fast transistors and hot with slow passives, and ss_hot with every extracted wire resistance of osc_core scaled by 1.32, the high metal corner at 85 C. `doc/crossings.rst` records every figure, failures too, with the command that made it. Every row is met at every crossing except core_gm_margin at ff, 85 C, 1.08 V (1.340, see Open items) and the buffer's typical-only current budget at ff, 85 C, 1.32 V. With the wires scaled by 1.32, gm/Gmcrit is 1.360 at ss_hot.
 
 ## Faults
 
@@ -253,7 +253,7 @@ Five planted faults, each a patch in `tests/faults/` that signoff applies to a c
 
 The DAC's share of the drain noise is 1.23 to 1.28 dB on the extracted leaves (core_noise) and 1.28 to 1.40 dB on the extracted osc_core as the model bench reads it, at every corner, against the 1 dB budget (CI run). The redesigned DAC did not raise it. Three attempts are recorded in `doc/failures.rst`, and the row is out of reach in the stack's headroom: at ss_cold the two PMOS have 0.51 V between them, and 1 dB would need about 0.4 V of saturation voltage in the device that the drain sees at 2.4 GHz. The model's phase noise includes this share through gamma_eq and still meets -108 dBc/Hz with 5.9 dB to spare.
 
-CROSSINGS_PLACEHOLDER
+At the corner crossing of fast transistors at 85 C and 1.08 V with fast passives, core_op gives gm/Gmcrit 1.340 against the own row's 1.35 (`make crossings`, `doc/crossings.rst`). The oscillator there meets every osc row, and the case is listed. The DAC's code-8 current holds 1016.0 to 1026.7 uA at the three crossings, within the 5 % of ib_nominal, so the earlier miss at fast transistors, 85 C and 1.32 V is mended. At that crossing the buffer draws 1160 uA against its 900 uA typical budget, which the configuration binds at tt alone.
 
 Two of the kit's rules are weaker than the specification's, so they stay open as 'tool:' rows with the own check standing in: the kit's LU.b passes an N+ area with any part within 20 um of a tie (layout_rules' lu_b_reach holds every part), and its M2.e misses the gap between two wide lines (layout_rules' wide_metal holds it).
 
