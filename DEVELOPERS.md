@@ -4,7 +4,7 @@
 
 Leaves are xschem schematics in `xschem/`, netlisted by `make netlists` into `build/spice/`. `xschem/bias_dac.sch` is written by `scripts/bias_dac_schematic.py` from its device table, so change the table and rerun the script rather than editing the schematic; the base count is `BASE` there and `base` in `layout/bias_dac.tcl`. The top level, `spice/pavpierce.spice`, and osc_core's schematic, `spice/osc_core.spice`, are written by hand. `make layouts` draws the four cells from `layout/CELL.tcl` into `build/gds/`, and `make cosim` compiles pavpierce_seq for the system bench's d_cosim. Benches are plain ngspice decks in `benches/`, except the Python commands osc, core_op, core_noise, bias, model, layout_rules, seq_sim and seq_flow. A command bench prints its figures and CPU time through `spice_run.report`, and finds M1 and other devices by their nets (`benches/netlist.py`), since Magic renames the devices of a drawn cell. seq_flow needs `FLOW_HOME` set to the OpenROAD flow. `signoff sim signoff/pavpierce.toml BENCH --corner CORNER` runs one bench at one corner while you design, and `make BENCH CORNER=...` does the same. Run one ngspice at a time per worker with `set num_threads=1` (signoff sets it), and take limits on runs by count (time points, samples) rather than by seconds.
 
-Every plain deck ends its `.control` section with `rusage everything`, which the post script reads as the bench's CPU time. A failed `.meas` keeps an old value, and a failed operating point falls back to a transient one without an error, so a bench that relies on either must check it.
+Every plain deck ends its `.control` section with `rusage everything`, whose elapsed total the post script reads as the bench's CPU time. Decks on osc_core extracted with wire resistance select KLU (`.option klu`), which factors its RC network several times faster than Sparse. Python benches run such decks through `spice_run.run_klu_first`, which runs a copy with Sparse if KLU's operating point fails. A .noise deck never selects KLU. A failed `.meas` keeps an old value, and a failed operating point falls back to a transient one without an error, so a bench that relies on either must check it.
 
 ## Rules for the project
 
