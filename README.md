@@ -80,7 +80,7 @@ The model bench's figures at each corner (model, fed by the extracted osc_core a
 
 ![osc_core as drawn](doc/plots/osc_core_layout.png)
 
-The whole extracted IP holds 224 MOS devices: 216 in osc_core (102 NMOS and 114 PMOS, with 6,543 wire resistors) and 8 in lo_buffer. One osc run at a corner takes 18,276 time points and 137 to 143 s of CPU, and a mismatch sample 10,014 points and 77 to 94 s (the CI run above). `.ci/run` on a clean clone took 536 s on 8 cores, of which the sign-off of pavpierce took 340 s for its rows and 105 s for its five faults, and 579 s in a second run on a clean clone of the final version, whose figures match these to the digits shown.
+The whole extracted IP holds 224 MOS devices: 216 in osc_core (102 NMOS and 114 PMOS, with 6,543 wire resistors) and 8 in lo_buffer. One osc run at a corner takes 18,276 time points and 137 to 143 s of CPU, and a mismatch sample 10,014 points and 77 to 94 s (the CI run above). `.ci/run` on a clean clone took 536 s on 8 cores, of which the sign-off of pavpierce took 340 s for its rows and 105 s for its five faults, and 579 s in a second run on a clean clone of the final version, whose figures lie within 0.3 % of these (the LO swing of the system bench at ss_hot read 88.2 % against 88.0 %), since each clone draws and extracts its layouts again.
 
 ## Set-up and use
 
