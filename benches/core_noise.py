@@ -110,8 +110,9 @@ def measure(told, bank_code=3, dac_code=8):
     path = folder / "core_noise.sp"
     path.write_text(DECK.format(corner=told["corner"], header=told["header"], netlist=told["netlist"],
                                 includes="\n".join(f".include {name}" for name in top_files), root=ROOT, vdd=told["vdd"],
-                                bank_code=bank_code, bank_pins=bank_pins, dac_code=dac_code, dac_pins=dac_pins, ids=total(fingers, "ids"),
-                                gm=total(fingers, "gm"), gm_alone=total(alone, "gm"), ids_alone=total(alone, "ids")))
+                                bank_code=bank_code, bank_pins=bank_pins, dac_code=dac_code, dac_pins=dac_pins,
+                                ids=total(fingers, "ids"), gm=total(fingers, "gm"), gm_alone=total(alone, "gm"),
+                                ids_alone=total(alone, "ids")))
     values = spice_run.read_values(spice_run.run(path, folder / "core_noise.log"))
     return {name: spice_run.need(values, name, "core_noise") for name in (
         "id_ua", "id_alone_ua", "gm_ms", "noise_full_a2", "noise_alone_a2", "gamma_core", "gamma_eq", "dac_share_db",

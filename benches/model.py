@@ -396,7 +396,15 @@ def main():
     print(f"model: drain noise at bank code {code} at {told['corner']}", file=sys.stderr)
     noise = core_noise.measure(told, code)
     quality = pierce.effective_quality(frequency, gm_critical, c1, c2, c3)
-    phase_noise = pierce.phase_noise(amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3, noise["gamma_eq"], kelvin)
+
+    # Give a DAC code's phase noise and FoMs from its own amplitude, drain noise and currents
+    def code_figures(dac, amplitude, gamma, core, supply):
+        code_noise = pierce.phase_noise(amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3, gamma, kelvin)
+        return {f"idd_code{dac}_ma": supply * 1e3, f"pn_1mhz_dbc_code{dac}": code_noise,
+                f"fom_core_dbc_code{dac}": pierce.figure_of_merit(code_noise, frequency, OFFSET_HZ,
+                                                                  told["vdd"] * core),
+                f"fom_total_dbc_code{dac}": pierce.figure_of_merit(code_noise, frequency, OFFSET_HZ,
+                                                                   told["vdd"] * supply)}
 
     # Run the transistors at the chosen code
     _, data = osc.transient(told, code, push=False)
@@ -416,6 +424,7 @@ def main():
     # transient's mean supply current over the settled window, buffer included
     core_power = told["vdd"] * current
     total_power = -told["vdd"] * waveform.mean(data["time"], data["i(vsupply)"], *osc.FINAL)
+    nominal = code_figures(NOMINAL_DAC, amplitude, noise["gamma_eq"], current, total_power / told["vdd"])
 
     found["bank_code"] = code
     found["f0_model_mhz"] = frequency / 1e6
@@ -456,11 +465,11 @@ def main():
     found["amp_bessel_error_signed_pct"] = agreement(bessel, tran_amplitude)[1]
     found["amp_held_drain_error_signed_pct"] = agreement(held_amplitude, tran_amplitude)[1]
     found["dac_noise_db"] = noise["dac_share_db"]
-    found["pn_1mhz_dbc"] = phase_noise
+    found["pn_1mhz_dbc"] = nominal[f"pn_1mhz_dbc_code{NOMINAL_DAC}"]
     found["power_core_mw"] = core_power * 1e3
     found["power_total_mw"] = total_power * 1e3
-    found["fom_core_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, core_power)
-    found["fom_total_dbc"] = pierce.figure_of_merit(phase_noise, frequency, OFFSET_HZ, total_power)
+    found["fom_core_dbc"] = nominal[f"fom_core_dbc_code{NOMINAL_DAC}"]
+    found["fom_total_dbc"] = nominal[f"fom_total_dbc_code{NOMINAL_DAC}"]
     for number, (other_frequency, other_gm) in solved.items():
         found[f"f_model_code{number}_mhz"] = other_frequency / 1e6
         found[f"gmcrit_code{number}_ms"] = other_gm * 1e3
@@ -473,10 +482,8 @@ def main():
         found[f"amp_model_code{dac}_mv"] = pierce.large_signal_surface(gate_axis, drain_axis, surface, bias,
                                                                        bare_gmcrit, ratio)[0] * 1e3
 
-    # Run the transistors at further DAC codes when asked, and give each code's phase noise and FoMs from its own
-    # drain noise and currents
-    found.update({f"{name}_code{NOMINAL_DAC}": found[name] for name in ("pn_1mhz_dbc", "fom_core_dbc", "fom_total_dbc")})
-    found[f"idd_code{NOMINAL_DAC}_ma"] = total_power / told["vdd"] * 1e3
+    # Run the transistors at further DAC codes when asked
+    found.update(nominal)
     for dac in sweep_codes():
         _, other = osc.transient(told, code, push=False, dac_code=dac)
         other_frequency = waveform.frequency(other["time"], other["v(tank_g)"], *osc.FINAL)
@@ -486,16 +493,9 @@ def main():
         other_amplitude = found[f"amp_model_code{dac}_mv"] * 1e-3
         if not other_amplitude > 0:
             raise ValueError(f"the model finds no oscillation at DAC code {dac}")
-        other_pn = pierce.phase_noise(other_amplitude, OFFSET_HZ, frequency, quality, c1, c2, c3,
-                                      other_noise["gamma_eq"], kelvin)
-        other_supply = -waveform.mean(other["time"], other["i(vsupply)"], *osc.FINAL)
-        other_core = spice_run.need(currents, f"op_id_dac{dac}", "model_dac")
-        found[f"idd_code{dac}_ma"] = other_supply * 1e3
-        found[f"pn_1mhz_dbc_code{dac}"] = other_pn
-        found[f"fom_core_dbc_code{dac}"] = pierce.figure_of_merit(other_pn, frequency, OFFSET_HZ,
-                                                                  told["vdd"] * other_core)
-        found[f"fom_total_dbc_code{dac}"] = pierce.figure_of_merit(other_pn, frequency, OFFSET_HZ,
-                                                                   told["vdd"] * other_supply)
+        found.update(code_figures(dac, other_amplitude, other_noise["gamma_eq"],
+                                  spice_run.need(currents, f"op_id_dac{dac}", "model_dac"),
+                                  -waveform.mean(other["time"], other["i(vsupply)"], *osc.FINAL)))
 
     found["step_ps"] = told["step"] * 1e12
     found["time_points"] = points

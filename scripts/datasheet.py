@@ -283,6 +283,17 @@ def porting():
     return "\nPorting note, in short\n----------------------\n\n" + summary + "\n\nThe whole note is doc/porting.rst.\n"
 
 
+def logged_values(path):
+    if not path.is_file():
+        raise OSError(f"{path} is missing: run signoff, and make amplitude-sweep for the DAC codes besides 8")
+    found = {}
+    for line in path.read_text().split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name.strip()] = float(value)
+    return found
+
+
 def model_table():
     """The model bench's figures at every corner."""
     lines = ["", "Model at every corner", "---------------------", "",
@@ -290,33 +301,13 @@ def model_table():
              "corner, and compares their amplitude with one transistor transient at the same codes. These figures are "
              "model figures, except the transistors' amplitude.", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", *(f"     - {corner}" for corner in CORNERS)]
-    found = {}
-    for corner in CORNERS:
-        path = MODEL_RUN / corner / "command.log"
-        if not path.is_file():
-            raise OSError(f"{path} is missing: run signoff first")
-        found[corner] = {}
-        for line in path.read_text().split("\n"):
-            name, equals, value = line.partition(" = ")
-            if equals:
-                found[corner][name.strip()] = float(value)
+    found = {corner: logged_values(MODEL_RUN / corner / "command.log") for corner in CORNERS}
     for name, about, form in MODEL_FIGURES:
         missing = [corner for corner in CORNERS if name not in found[corner]]
         if missing:
             raise ValueError(f"the model run at {', '.join(missing)} printed no {name}")
         lines += [f"   * - {about}", *(f"     - {form.format(found[corner][name])}" for corner in CORNERS)]
     return "\n".join(lines) + "\n"
-
-
-def logged_values(path):
-    if not path.is_file():
-        raise OSError(f"{path} is missing: run signoff, and make amplitude-sweep for the codes besides 8")
-    found = {}
-    for line in path.read_text().split("\n"):
-        name, equals, value = line.partition(" = ")
-        if equals:
-            found[name.strip()] = float(value)
-    return found
 
 
 def code_table():
