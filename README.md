@@ -111,7 +111,7 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 
 ## Design
 
-**Core.** M1 is one sg13_lv_nmos of W = 220 um, L = 0.13 um in 22 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.02 mA it sits at an inversion coefficient of 0.85 (sEKV specific current of 708 nA per square), with fT at 10.73 GHz at tt and 10.40 GHz at ss_hot (core_op, extracted, CI run). The width is set by the ss_hot gm margin: at 200 um the margin was 1.361, and 1.331 with the tank lines' resistance scaled by 1.32 (doc/failures.rst). C1 is four cap_cmim of 16.84 um square, C2 four of 16.17 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2197 fF and 2189 fF at bank code 3, match within 0.4 % (core_op, tt, CI run).
+**Core.** M1 is one sg13_lv_nmos of W = 220 um, L = 0.13 um in 22 fingers of 10 um, its gate contacted at both ends, diode-connected at DC through the coil. At its nominal current of 1.02 mA it sits at an inversion coefficient of 0.85 (sEKV specific current of 708 nA per square), with fT at 10.73 GHz at tt and 10.40 GHz at ss_hot (core_op, extracted, CI run). The width is set by the ss_hot gm margin: at 200 um the margin was 1.361, and 1.331 with the tank lines' resistance scaled by 1.32 (core_op at ss_hot on the extracted osc_core, runs outside CI, doc/failures.rst). C1 is four cap_cmim of 16.84 um square, C2 four of 16.17 um and C3 one of 9 um. C3 is kept small because the network's Gmcrit grows with the capacitance between gate and drain, and the bank adds to it. C2 is smaller than C1 by the drain-side loads, so that the total gate-side and drain-side capacitances of the extracted core, 2197 fF and 2189 fF at bank code 3, match within 0.4 % (core_op, tt, CI run).
 
 **Bias by the Bessel ratio.** Gmcrit is solved on the small-signal network of the extracted osc_core: core_op injects currents at tank_g and tank_d, builds Y of the whole circuit with the tank lines' resistance, takes M1's gm out as Re(Y21 - Y12), and finds the real transconductance and frequency at which det(Y) vanishes with the coil. n_eff = Ib / (gm UT) and UT come from M1's operating point, whose fingers the bench finds by their nets, since Magic renames them. The Bessel ratio then gives the bias for the 150 mV target:
 
@@ -134,7 +134,7 @@ The Bessel ratio treats M1 as an exponential device with its drain held. The dra
 
 **Cap bank.** Three binary units, each a pair of cap_cmim (9.19, 12.93 and 18.24 um square) mirrored about the axis between the tank lines, with an NMOS switch (64, 128 and 256 um in 9, 13 and 17 fingers) between them on that axis. Off units have both switch nodes pulled to vdd through 41 kohm rppd, and on units are pulled to vss by small NMOS. The step between neighbouring codes is 1.37 to 1.51 % of f0 over the corners, and the bank's least Q is 75.5 at ss_hot (bank, extracted cap_bank in the extracted osc_core, CI run).
 
-**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row of 76 fingers with a shorted dummy at each end: the reference in the middle, 3, 6, 12 and 24 units gate-switched by dac[0] to dac[3], and an always-on base of 27 units behind a switch of its own on bias_en. Code 8 is 51 units, 1020 uA from a 20 uA reference, and the LSB of 60 uA is 5.9 % of it. The radio's block sources iref into the pin, which ends in an NMOS diode (24 um by 3 um in two fingers) that copies the block's own reference device, so the pin sits at that device's diode voltage (within 0.16 mV at every corner, bias bench). A matched NMOS mirror with a cascode draws the PMOS reference's current, and a switch holds the pin at vss while bias_en is low. The reference's cascode is biased apart from a narrow diode, which keeps 30 mV or more above saturation across the reference at every corner, and an error amplifier holds the units' common drain x at the reference's drain xr by driving the steering cascodes' gate. The 4.4 pF cap_cmim on that gate grounds it at 2.4 GHz and sets the loop's dominant pole (phase margin 71.7 to 118.3 deg, loop settled 335 to 552 ns after bias_en, bias bench). A 230 kohm rppd and 5.2 pF cap_cmim filter the gate line, bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density. The DAC's noise at 2.4 GHz raises the drain noise by 1.23 to 1.28 dB on the extracted leaves and 1.28 to 1.40 dB on the extracted osc_core (core_noise and model, CI run, see Open items). The schematic is written by `scripts/bias_dac_schematic.py` from its device table.
+**Bias DAC.** Every PMOS source is a unit finger of 3 um by 0.5 um carrying 20 uA, and all of them sit in one interdigitated row of 76 fingers with a shorted dummy at each end: the reference in the middle, 3, 6, 12 and 24 units gate-switched by dac[0] to dac[3], and an always-on base of 27 units behind a switch of its own on bias_en. Code 8 is 51 units, 1020 uA from a 20 uA reference, and the LSB of 60 uA is 5.9 % of it. The radio's block sources iref into the pin, which ends in an NMOS diode (24 um by 3 um in two fingers) that copies the block's own reference device, so the pin sits at that device's diode voltage (within 0.16 mV at every corner, bias bench on the extracted leaves, CI run). A matched NMOS mirror with a cascode draws the PMOS reference's current, and a switch holds the pin at vss while bias_en is low. The reference's cascode is biased apart from a narrow diode, which keeps 30 mV or more above saturation across the reference at every corner (operating points of the schematic DAC, read outside the benches), and an error amplifier holds the units' common drain x at the reference's drain xr by driving the steering cascodes' gate. The 4.4 pF cap_cmim on that gate grounds it at 2.4 GHz and sets the loop's dominant pole (phase margin 71.7 to 118.3 deg, loop settled 335 to 552 ns after bias_en, bias bench on the extracted leaves, CI run). A 230 kohm rppd and 5.2 pF cap_cmim filter the gate line, bypassed while osc_en is low. A cascode pair (160 um by 0.13 um each, in 20 um fingers) steers the summed current to tank_d or to a dummy NMOS of M1's width and current density. The DAC's noise at 2.4 GHz raises the drain noise by 1.23 to 1.28 dB on the extracted leaves and 1.28 to 1.40 dB on the extracted osc_core (core_noise and model, CI run, see Open items). The schematic is written by `scripts/bias_dac_schematic.py` from its device table.
 
 **LO buffer.** Two 38 fF cap_cmim couple tank_d separately into the NMOS and PMOS gates of stage 1. A divider from osc_en sets the NMOS gate at two thirds of osc_en, and the PMOS self-biases through a 52 kohm rppd, so that stage 1 keeps its gain at 1.08 V where VTn + |VTp| is close to vdd. Stage 2 is AC-coupled and self-biased at its own trip point, and stage 3 drives lo. osc_en low leaves the buffer with leakage only and lo at vss. The buffer loads the tank with 32.8 fF and 137 uS at tt (buffer, schematic, CI run).
 
