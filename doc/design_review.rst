@@ -205,3 +205,8 @@ The signed-off design was read against the bias DAC's netlist and operating poin
      - Breaks pushing for the variant
      - PMOS wells on the pair's common source, and at most 4 fF of differential change over the supply range.
      - *not built yet*: the variant's pushing row at every corner.
+   * - DR-29
+     - Pushing read 7 to 15 ns after each supply step, before bias and bank settle; the lowest DAC codes and coil-terminal capacitance left unbounded.
+     - Misleads a radio's budgets
+     - README and datasheet state all three.
+     - None: documents only.

@@ -59,7 +59,9 @@ Datasheet
 =========
 
 pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
-IoT radio, with a 2.932 nH coil of Q = 10 off the chip. This file is written by ``scripts/datasheet.py`` and its plots by
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip. Every figure holds with the coil alone across tank_g and
+tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can
+absorb it. This file is written by ``scripts/datasheet.py`` and its plots by
 ``scripts/plots.py`` (``make datasheet``), from the figures of one ``signoff run signoff/pavpierce.toml`` and of
 ``make amplitude-sweep``. Each row is marked by the kind of its figure: *model* figures
 come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
@@ -69,6 +71,12 @@ geometry, and *logic* figures from the sequencer's testbench and flow. Phase noi
 .noise, not a periodic noise analysis. Corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold
 (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). A value in bold misses its limit.
 
+"""
+
+# the osc bench's pushing windows (benches/osc.py, LOW_MEASURE and HIGH_MEASURE) open 7 ns after each supply ramp
+PUSHING = """
+Frequency pushing is read 7 to 15 ns after each supply step, before the bias and the bank's off units settle, so the
+settled pushing is larger.
 """
 
 PORTS = """
@@ -86,7 +94,9 @@ Ports
      - 1.08 to 1.32 V
    * - tank_g, tank_d
      - analog
-     - coil terminals, the gate and the drain of M1
+     - coil terminals, the gate and the drain of M1. Every figure holds with the coil alone across tank_g and tank_d.
+       Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb
+       it.
    * - iref
      - analog in
      - 20 uA sourced into the pin by the radio's bias block, which ends in an on-chip NMOS diode
@@ -98,7 +108,8 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA)
+     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). The specification's rows hold at
+       code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail to start at the lowest codes.
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step
@@ -320,8 +331,10 @@ def code_table():
     if len(codes) < 3:
         raise ValueError("the amplitude sweep holds fewer than two DAC codes besides 8")
     lines = ["", "DAC code at tt", "--------------", "",
-             "A radio that needs more phase-noise margin can run a higher DAC code. The transistor figures come from "
-             "transients of the extracted osc_core at the bank code nearest 2.40 GHz (model bench, code 8 in the "
+             "The specification's rows hold at code 8, and codes 7 to 15 are characterised at tt. The oscillator can "
+             "fail to start at the lowest codes. A radio that needs more phase-noise margin can run a higher DAC code. "
+             "The transistor figures come from transients of the extracted osc_core at the bank code nearest 2.40 GHz "
+             "(model bench, code 8 in the "
              "signoff run, the others from ``make amplitude-sweep``), and phase noise and FoM from the model with "
              "each code's own drain noise.", "", ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", *(f"     - code {code}" for code in codes)]
@@ -391,7 +404,7 @@ def open_checks():
 def main():
     print("datasheet: reading", VALUES.relative_to(ROOT))
     measured = read_values()
-    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + model_table() + code_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
+    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + PUSHING + model_table() + code_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
             + open_checks())
     OUT.write_text(text)
     print("datasheet: wrote", OUT.relative_to(ROOT))

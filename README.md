@@ -1,6 +1,6 @@
 # pavpierce
 
-pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2 (sg13_lv devices), the local-oscillator core of a low-power 2.4 GHz IoT radio. One NMOS sees the tank between its gate and drain, with C1 = C2 to minimise the critical transconductance, and a 4-bit PMOS cascode current DAC sets its bias from the target gate amplitude through the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), x = V / (n UT). A 3-bit switched MIM bank centres the frequency over corners, and an AC-coupled inverter buffer drives the mixer's 100 fF LO load. The 2.932 nH coil (Q = 10) stays off the chip.
+pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2 (sg13_lv devices), the local-oscillator core of a low-power 2.4 GHz IoT radio. One NMOS sees the tank between its gate and drain, with C1 = C2 to minimise the critical transconductance, and a 4-bit PMOS cascode current DAC sets its bias from the target gate amplitude through the Bessel ratio Ib = Icrit x I0(x) / (2 I1(x)), x = V / (n UT). A 3-bit switched MIM bank centres the frequency over corners, and an AC-coupled inverter buffer drives the mixer's 100 fF LO load. The 2.932 nH coil (Q = 10) stays off the chip. Every figure holds with the coil alone across tank_g and tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb it.
 
 ```
                       vdd                               2.932 nH, Q = 10 (off-chip)
@@ -21,7 +21,7 @@ The extracted figures are from the `signoff run signoff/pavpierce.toml` of one `
 | Start-up, osc_en to 90 % of the final amplitude | at most 150 ns | 21.1 ns (ss_hot) | 20.5 ns (ss_hot) | osc |
 | Peak gate amplitude, DAC code 8 | 100 to 300 mV | 141.2 mV (ss_hot) to 165.8 mV (ff_cold) | 175.0 to 191.4 mV | osc |
 | Amplitude over 8 mismatch samples at tt | 100 to 300 mV | 147.6 to 165.3 mV | 170.6 to 183.6 mV | osc |
-| Frequency pushing, 1.08 to 1.32 V | at most 40 MHz/V | 5.5 MHz/V (ss_hot) | 25.8 MHz/V (ff_cold) | osc |
+| Frequency pushing, 1.08 to 1.32 V, read 7 to 15 ns after each supply step, before the bias and the bank's off units settle, so the settled pushing is larger | at most 40 MHz/V | 5.5 MHz/V (ss_hot) | 25.8 MHz/V (ff_cold) | osc |
 | Supply current, buffer included | at most 3.2 mA at tt | 1.91 mA (tt) | 2.08 mA | osc |
 | LO swing at the 100 fF load | at least 80 % at tt | 103.5 % (tt) | 103.8 % | osc |
 | Buffer loop phase margin | at least 45 deg | 90.2 deg (ss_hot) | 90.2 deg (ss_hot) | buffer (schematic in both) |
@@ -101,11 +101,11 @@ Pass the tests (pytest of the measurement code and model, then the whole sign-of
 | Port | Kind | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| tank_g, tank_d | analog | coil terminals, the gate and the drain of M1 |
+| tank_g, tank_d | analog | coil terminals, the gate and the drain of M1. Every figure holds with the coil alone across tank_g and tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb it. |
 | iref | analog in | 20 uA sourced into the pin by the radio's bias block; the pin ends in an on-chip NMOS diode and is held at vss while bias_en is low |
 | bias_en | digital in | powers the reference, filter and DAC, whose current flows into a dummy |
 | osc_en | digital in | steers the settled current into the core and enables the buffer |
-| dac[3:0] | digital in | core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA) |
+| dac[3:0] | digital in | core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). The specification's rows hold at code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail to start at the lowest codes. |
 | bank[2:0] | digital in | coarse tuning, a larger code lowers f0 by about 1.5 % a step |
 | lo | digital out | rail-to-rail LO into the 100 fF mixer load |
 
