@@ -2,9 +2,9 @@ Datasheet
 =========
 
 pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
-IoT radio, with a 2.932 nH coil of Q = 10 off the chip. Every figure holds with the coil alone across tank_g and
-tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can
-absorb it. This file is written by ``scripts/datasheet.py`` and its plots by
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip.
+Every figure holds with the coil alone across tank_g and tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb it.
+This file is written by ``scripts/datasheet.py`` and its plots by
 ``scripts/plots.py`` (``make datasheet``), from the figures of one ``signoff run signoff/pavpierce.toml`` and of
 ``make amplitude-sweep``. Each row is marked by the kind of its figure: *model* figures
 come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
@@ -444,8 +444,8 @@ Figures
      - layout
      - layout_rules: every drawn cell's GDS
 
-Frequency pushing is read 7 to 15 ns after each supply step, before the bias and the bank's off units settle, so the
-settled pushing is larger.
+Frequency pushing is read 7 to 15 ns after each supply step, before the bias and the bank's off units settle, so
+the settled pushing is larger.
 
 Model at every corner
 ---------------------
@@ -637,9 +637,7 @@ Ports
      - 1.08 to 1.32 V
    * - tank_g, tank_d
      - analog
-     - coil terminals, the gate and the drain of M1. Every figure holds with the coil alone across tank_g and tank_d.
-       Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb
-       it.
+     - coil terminals, the gate and the drain of M1. Every figure holds with the coil alone across tank_g and tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb it.
    * - iref
      - analog in
      - 20 uA sourced into the pin by the radio's bias block, which ends in an on-chip NMOS diode
@@ -651,8 +649,7 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). The specification's rows hold at
-       code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail to start at the lowest codes.
+     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). The specification's rows hold at code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail to start at the lowest codes.
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step

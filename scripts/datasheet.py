@@ -52,16 +52,22 @@ MODEL_FIGURES = [
     ("cpu_s", "bench CPU time (s)", "{:.0f}"),
 ]
 OUT = ROOT / "doc/datasheet.rst"
+OSC_BENCH = ROOT / "benches/osc.py"
+# conditions of use, stated where the coil and the DAC code are introduced and again in the ports table
+COIL_ALONE = ("Every figure holds with the coil alone across tank_g and tank_d. Capacitance added there (pads, ESD, board) "
+              "lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb it.")
+LOW_CODES = ("The specification's rows hold at code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail "
+             "to start at the lowest codes.")
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
-INTRO = """\
+INTRO = f"""\
 Datasheet
 =========
 
 pavpierce is a 2.4 GHz single-transistor Pierce LC oscillator on IHP SG13G2, the local-oscillator core of a low-power
-IoT radio, with a 2.932 nH coil of Q = 10 off the chip. Every figure holds with the coil alone across tank_g and
-tank_d. Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can
-absorb it. This file is written by ``scripts/datasheet.py`` and its plots by
+IoT radio, with a 2.932 nH coil of Q = 10 off the chip.
+{COIL_ALONE}
+This file is written by ``scripts/datasheet.py`` and its plots by
 ``scripts/plots.py`` (``make datasheet``), from the figures of one ``signoff run signoff/pavpierce.toml`` and of
 ``make amplitude-sweep``. Each row is marked by the kind of its figure: *model* figures
 come from the Pierce equations fed by block simulations at the same corner, *extracted* figures from transistor runs on
@@ -73,13 +79,12 @@ geometry, and *logic* figures from the sequencer's testbench and flow. Phase noi
 
 """
 
-# the osc bench's pushing windows (benches/osc.py, LOW_MEASURE and HIGH_MEASURE) open 7 ns after each supply ramp
 PUSHING = """
-Frequency pushing is read 7 to 15 ns after each supply step, before the bias and the bank's off units settle, so the
-settled pushing is larger.
+Frequency pushing is read {start:g} to {end:g} ns after each supply step, before the bias and the bank's off units settle, so
+the settled pushing is larger.
 """
 
-PORTS = """
+PORTS = f"""
 Ports
 -----
 
@@ -94,9 +99,7 @@ Ports
      - 1.08 to 1.32 V
    * - tank_g, tank_d
      - analog
-     - coil terminals, the gate and the drain of M1. Every figure holds with the coil alone across tank_g and tank_d.
-       Capacitance added there (pads, ESD, board) lowers f0, and only the margin of bank code 0 above 2.40 GHz can absorb
-       it.
+     - coil terminals, the gate and the drain of M1. {COIL_ALONE}
    * - iref
      - analog in
      - 20 uA sourced into the pin by the radio's bias block, which ends in an on-chip NMOS diode
@@ -108,8 +111,7 @@ Ports
      - steers the settled current into the core and enables the buffer
    * - dac[3:0]
      - digital in
-     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). The specification's rows hold at
-       code 8, and codes 7 to 15 are characterised at tt. The oscillator can fail to start at the lowest codes.
+     - core current in steps of 60 uA over a 540 uA base, nominal code 8 (1020 uA). {LOW_CODES}
    * - bank[2:0]
      - digital in
      - coarse tuning, a larger code lowers f0 by about 1.5 % a step
@@ -259,6 +261,23 @@ def table(specification, measured):
     return "\n".join(lines) + "\n"
 
 
+def pushing():
+    """When the osc bench reads its pushing figure: the delays of its two windows after their supply ramps, in ns."""
+    text = OSC_BENCH.read_text()
+    found = {}
+    for name in ("LOW_RAMP", "LOW_MEASURE", "HIGH_RAMP", "HIGH_MEASURE"):
+        match = re.search(rf"^{name} = \(([0-9.e+-]+), ([0-9.e+-]+)\)$", text, re.MULTILINE)
+        if not match:
+            raise ValueError(f"{OSC_BENCH.name} gives no {name}")
+        found[name] = (float(match[1]), float(match[2]))
+    delays = {tuple(round((edge - found[f"{side}_RAMP"][1]) * 1e9, 3) for edge in found[f"{side}_MEASURE"])
+              for side in ("LOW", "HIGH")}
+    if len(delays) != 1:
+        raise ValueError(f"{OSC_BENCH.name} reads its two pushing windows at different delays after their ramps")
+    start, end = delays.pop()
+    return PUSHING.format(start=start, end=end)
+
+
 def parameter(text, name):
     match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
     if not match:
@@ -331,8 +350,7 @@ def code_table():
     if len(codes) < 3:
         raise ValueError("the amplitude sweep holds fewer than two DAC codes besides 8")
     lines = ["", "DAC code at tt", "--------------", "",
-             "The specification's rows hold at code 8, and codes 7 to 15 are characterised at tt. The oscillator can "
-             "fail to start at the lowest codes. A radio that needs more phase-noise margin can run a higher DAC code. "
+             f"{LOW_CODES} A radio that needs more phase-noise margin can run a higher DAC code. "
              "The transistor figures come from transients of the extracted osc_core at the bank code nearest 2.40 GHz "
              "(model bench, code 8 in the "
              "signoff run, the others from ``make amplitude-sweep``), and phase noise and FoM from the model with "
@@ -404,7 +422,7 @@ def open_checks():
 def main():
     print("datasheet: reading", VALUES.relative_to(ROOT))
     measured = read_values()
-    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + PUSHING + model_table() + code_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
+    text = (INTRO + "Figures\n-------\n\n" + table(rows(), measured) + pushing() + model_table() + code_table() + PORTS + modes(measured) + drawn_blocks() + porting() + PLOTS
             + open_checks())
     OUT.write_text(text)
     print("datasheet: wrote", OUT.relative_to(ROOT))
